@@ -1,0 +1,131 @@
+#!/usr/bin/env python3
+"""Detector offset before and after trim, in dB of imbalance by the run's own sensitivity."""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from iq_figures import MeasureError, TRIM_BITS, crossings, first_crossing, quadrature, read_wrdata
+
+COLUMNS = ("det_p", "det_n", "i_p", "i_n", "q_p", "q_n", "en", "az", "cal", "half", "rst") + TRIM_BITS
+NEPER_DB = math.log(10) / 20
+
+
+def window_mean(time, signal, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise MeasureError(f"too few points between {start:.4g} s and {stop:.4g} s")
+    return float(np.mean(signal[inside]))
+
+
+def codes(time, waves, vdd):
+    bits = np.stack([waves[name] > vdd / 2 for name in TRIM_BITS])
+    weights = (1 << np.arange(5, -1, -1))[:, None]
+    return (bits * weights).sum(axis=0)
+
+
+def steady_code(time, code, start, stop):
+    inside = code[(time >= start) & (time <= stop)]
+    if not len(inside) or np.any(inside != inside[0]):
+        raise MeasureError(f"the trim code changes between {start:.4g} s and {stop:.4g} s")
+    return int(inside[0])
+
+
+def dac_step(points):
+    """Least-squares volts per code through (code, output) pairs; at least three codes."""
+    code_values = np.array([code for code, _ in points], dtype=float)
+    outputs = np.array([output for _, output in points])
+    if len(set(code_values)) < 3:
+        raise MeasureError("fewer than three trim codes were seen on the cal node")
+    slope, _ = np.polyfit(code_values, outputs, 1)
+    return float(slope)
+
+
+def sensitivity(detector_step, imbalance_db):
+    """Slope at balance of a squarer pair whose inputs keep |I|^2 + |Q|^2 constant:
+    the output follows tanh(x ln10 / 20), so a large step x is scaled back to dB at balance."""
+    if abs(imbalance_db) < 0.5:
+        raise MeasureError(f"the open-loop imbalance of {imbalance_db:.3g} dB is too small to read the sensitivity")
+    return detector_step * NEPER_DB / math.tanh(imbalance_db * NEPER_DB)
+
+
+def cal_figures(time, waves, frequency, vdd):
+    detector = waves["det_p"] - waves["det_n"]
+    code = codes(time, waves, vdd)
+    half = vdd / 2
+    settle = 3e-9
+
+    enable = first_crossing(time, waves["en"], half, rising=True)
+    if enable is None:
+        raise MeasureError("en never rose")
+    half_flip = first_crossing(time, waves["half"], half, rising=True, after=enable)
+    if half_flip is None:
+        raise MeasureError("the half-step cell never flipped: the search did not finish")
+    cal_end = first_crossing(time, waves["cal"], half, rising=False, after=half_flip)
+    release = first_crossing(time, waves["rst"], half, rising=False, after=half_flip)
+    if cal_end is None or release is None:
+        raise MeasureError("calibration never handed over to the loop")
+
+    # trial codes on the cal node, each read at the end of its auto-zero cycle
+    az_falls = [fall for fall in crossings(time, waves["az"], half, rising=False) if enable < fall < half_flip]
+    if not az_falls:
+        raise MeasureError("az never fell during the search")
+    points = []
+    for fall in az_falls:
+        start = fall - settle
+        points.append((steady_code(time, code, start, fall), window_mean(time, detector, start, fall)))
+    if points[0][0] != 32:
+        raise MeasureError(f"the first trial code is {points[0][0]}, not the mid code 32")
+    step = dac_step(points)
+
+    offset_before = points[0][1]
+    final_code = steady_code(time, code, cal_end - settle, cal_end - 0.2e-9)
+    residual = window_mean(time, detector, cal_end - settle, cal_end - 0.2e-9)
+
+    # open loop at vtune = 0, shifted code, read just before release
+    periods = max(4, int(6e-9 * frequency))
+    start = release - 0.3e-9 - periods / frequency
+    check_code = steady_code(time, code, start, release - 0.3e-9)
+    open_loop = window_mean(time, detector, start, release - 0.3e-9)
+    imbalance, _ = quadrature(time, waves["i_p"] - waves["i_n"], waves["q_p"] - waves["q_n"], frequency, start, periods)
+    slope = sensitivity(open_loop - residual - (check_code - final_code) * step, imbalance)
+    if slope <= 0:
+        raise MeasureError(f"the detector reads {slope * 1e3:.3g} mV/dB: its sign is wrong")
+
+    return {
+        "offset_before_db": offset_before / slope,
+        "residual_db": residual / slope,
+        "trim_code": final_code,
+        "s_mv_per_db": 1e3 * slope,
+        "dac_step_mv": 1e3 * step,
+        "dac_step_db": step / slope,
+        "open_loop_imbalance_db": imbalance,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("data", nargs="?", default="cal.dat")
+    parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    arguments = parser.parse_args(argv)
+    try:
+        if not arguments.fin or not arguments.vdd:
+            raise MeasureError("the LO frequency and the supply must be given (--fin, --vdd or SIGNOFF_FIN, SIGNOFF_VDD)")
+        folder = os.environ.get("SIGNOFF_DIR", ".")
+        data = arguments.data if os.path.isabs(arguments.data) else os.path.join(folder, arguments.data)
+        time, waves = read_wrdata(data, COLUMNS)
+        figures = cal_figures(time, waves, arguments.fin, arguments.vdd)
+    except MeasureError as error:
+        print(f"cal_figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,17 @@
+lewmark-quad calibration and lock
+.include $ROOT/netlist/lmq_core.spice
+.include $ROOT/netlist/lmq_top.spice
+.include $ROOT/benches/macro_harness.inc
+.param fin=4e9
+.param tstep={0.025/fin}
+
+.options method=gear reltol=1e-4
+.tran {tstep} 620n 0 {tstep}
+
+.control
+set num_threads=1
+save v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vtune) v(xdut.rst) v(en) v(done) i(vdd) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+run
+wrdata lock.dat v(i_p) v(i_n) v(q_p) v(q_n) v(xdut.vtune) v(xdut.rst) v(en) v(done) i(vdd) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+.endc
+.end

@@ -1,0 +1,31 @@
+* supply and reference
+vdd vdd 0 {vdd}
+ibias vdd ibias 20u
+
+* lo, 200 mv peak differential emf, 50 ohm a side, 0.3 v common mode
+vlop lo_p_src 0 sin(0.3 0.1 {fin})
+vlon lo_n_src 0 sin(0.3 -0.1 {fin})
+rlop lo_p_src lo_p 50
+rlon lo_n_src lo_n 50
+
+* clock and enable, 50 ohm, 50 ps edges
+vclk clk_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+rclk clk_src clk 50
+ven en_src 0 pulse(0 {vdd} 12n 50p 50p 1 2)
+ren en_src en 50
+
+xdut lo_p lo_n i_p i_n q_p q_n en clk done ibias vdd 0 lmq_top
+
+* mixer switches and their wire on every output
+.subckt mixer_load gate
+xm1 0 gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=14u pd=14u
+xm2 0 gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=14u pd=14u
+cwire gate 0 10f
+.ends
+xli_p i_p mixer_load
+xli_n i_n mixer_load
+xlq_p q_p mixer_load
+xlq_n q_n mixer_load
+
+* the sar's logic, built by make sar
+.model lmq_sar_logic d_cosim simulation="$ROOT/build/lmq_sar_cosim.so" delay=10p

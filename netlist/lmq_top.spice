@@ -1,0 +1,12 @@
+.subckt lmq_top lo_p lo_n i_p i_n q_p q_n en clk done ibias vdd vss
+xcore lo_p lo_n i_p i_n q_p q_n vtune cal det_p det_n nb_cml nb_det vdd vss lmq_core
+xdac trim5 trim4 trim3 trim2 trim1 trim0 half det_p det_n nb_dac vdd vss lmq_dac
+xota det_p det_n ota_out ota_mirror vtune rst park az nb_ota vdd vss lmq_ota
+xbias ibias nb_cml nb_det nb_dac nb_ota vdd vss lmq_bias
+
+* comparator fires on the falling clock edge, mid-cycle of the sar
+xclkinv clk_cmp clk vdd vss sg13g2_inv_2
+xcmp ota_out ota_mirror clk_cmp cmp cmp_n vdd vss lmq_cmp
+
+xsar clk en cmp trim5 trim4 trim3 trim2 trim1 trim0 half cal rst park az done vdd vss lmq_sar
+.ends
