@@ -3,7 +3,7 @@ lewmark-quad calibration and lock
 .include $ROOT/netlist/lmq_top.spice
 .include $ROOT/benches/macro_harness.inc
 .param fin=4e9
-.param tstep={0.025/fin}
+.param tstep={0.05/fin}
 
 .options method=gear reltol=1e-4
 .tran {tstep} 620n 0 {tstep}

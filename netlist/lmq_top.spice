@@ -1,6 +1,6 @@
 .subckt lmq_top lo_p lo_n i_p i_n q_p q_n en clk done ibias vdd vss
-xcore lo_p lo_n i_p i_n q_p q_n vtune cal det_p det_n nb_cml nb_det vdd vss lmq_core
-xdac trim5 trim4 trim3 trim2 trim1 trim0 half det_p det_n nb_dac vdd vss lmq_dac
+xcore lo_p lo_n i_p i_n q_p q_n vtune cal det_p det_n load_p load_n nb_cml nb_det vdd vss lmq_core
+xdac trim5 trim4 trim3 trim2 trim1 trim0 half load_p load_n nb_dac vdd vss lmq_dac
 xota det_p det_n ota_out ota_mirror vtune rst park az nb_ota vdd vss lmq_ota
 xbias ibias nb_cml nb_det nb_dac nb_ota vdd vss lmq_bias
 
