@@ -1,4 +1,3 @@
-* lmq_bias
 .subckt lmq_bias ibias nb_cml nb_det nb_dac nb_ota vdd vss
 
 * input diode and return to the pmos rail

@@ -1,4 +1,3 @@
-* lmq_cmp
 * pmos input, because both inputs sit one pmos vsg below vdd (0.4 to 0.75 V) and an nmos pair
 * would be near cut-off at ss_cold
 .subckt lmq_cmp inp inn clk outp outn vdd vss

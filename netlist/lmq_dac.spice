@@ -1,4 +1,3 @@
-* lmq_dac
 .subckt lmq_dac b5 b4 b3 b2 b1 b0 half load_p load_n nbias vdd vss
 
 * complements
@@ -10,14 +9,14 @@ xi1 b1n b1 vdd vss sg13g2_inv_1
 xi0 b0n b0 vdd vss sg13g2_inv_1
 xih halfn half vdd vss sg13g2_inv_1
 
-* fine line, one unit divided by thirty-two and then by sixty-four
+* fine line, one unit divided by thirty-two and then by sixteen
 xmref pref nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ one unit, 5 ua
 xmpref pref pref vdd vdd sg13_lv_pmos w=128u l=2u ng=32 as=21.8p ad=21.8p ps=172u pd=172u
 xmpcopy nfine pref vdd vdd sg13_lv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u       $ one finger of thirty-two, 156 na
-xmfine nfine nfine vss vss sg13_lv_nmos w=128u l=1u ng=64 as=21.8p ad=21.8p ps=172u pd=172u       $ 2.4 na a finger sets the half step
+xmfine nfine nfine vss vss sg13_lv_nmos w=32u l=1u ng=16 as=5.44p ad=5.44p ps=43u pd=43u          $ 9.8 na a finger, a 1 mv step on the 25k loads
 xcfine nfine vss cap_cmim w=10u l=10u
 
-* weights in 2.4 na fingers, lsb is two fingers
+* weights in 9.8 na fingers, lsb is two fingers
 xmw5 s5 nfine vss vss sg13_lv_nmos w=128u l=1u ng=64 as=21.8p ad=21.8p ps=172u pd=172u
 xmw4 s4 nfine vss vss sg13_lv_nmos w=64u l=1u ng=32 as=10.9p ad=10.9p ps=86u pd=86u
 xmw3 s3 nfine vss vss sg13_lv_nmos w=32u l=1u ng=16 as=5.44p ad=5.44p ps=43u pd=43u

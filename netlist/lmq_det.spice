@@ -1,4 +1,3 @@
-* lmq_det
 .subckt lmq_det ip in qp qn cal det_p det_n load_p load_n nbias vdd vss
 
 * calibration control
@@ -101,12 +100,12 @@ xmsp load_p pref vdd vdd sg13_lv_pmos w=112u l=2u ng=14 as=19p ad=19p ps=134u pd
 xmsn load_n pref vdd vdd sg13_lv_pmos w=112u l=2u ng=14 as=19p ad=19p ps=134u pd=134u
 xmfp load_p pcm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u           $ same as the sense diode, 0 to 18 ua
 xmfn load_n pcm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=9.4u pd=9.4u
-xrlp load_p cm vss rppd w=1u l=155u b=3                                                         $ 160k
-xrln load_n cm vss rppd w=1u l=155u b=3
+xrlp load_p cm vss rppd w=1u l=24u b=3                                                          $ 25k, keeps the load pole near 40 mhz, well above the loop
+xrln load_n cm vss rppd w=1u l=24u b=3
 
-* common-mode reference at 0.63 vdd
-xrvt vdd vref vss rppd w=0.5u l=18.5u b=3                                                       $ 37k
-xrvb vref vss vss rppd w=0.5u l=31.5u b=3                                                       $ 63k
+* common-mode reference at half vdd, inside the ota's input range
+xrvt vdd vref vss rppd w=0.5u l=24u b=3                                                         $ 50k
+xrvb vref vss vss rppd w=0.5u l=24u b=3                                                         $ 50k
 xcvr vref vss cap_cmim w=10u l=10u
 
 * common-mode amplifier

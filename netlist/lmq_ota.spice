@@ -26,7 +26,7 @@ xpcopy ncas pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68
 xncasd ncas ncas vss vss sg13_lv_nmos w=0.3u l=2.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u     $ strong inversion, puts ncas near 0.8 V
 
 * integrating capacitor
-xcint vtune vss cap_cmim w=26u l=26u                                                            $ 1.0 pF, with the 0.2 pF filter load gm/c is 2 pi 20 MHz
+xcint vtune vss cap_cmim w=36.5u l=36.5u                                                        $ 2 pf, loop crossover near 15 mhz at 4 ghz
 
 * complements
 xparkb parkb park vdd vss sg13g2_inv_1
