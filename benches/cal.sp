@@ -6,7 +6,7 @@ lewmark-quad calibration, ending at the release of the loop
 .param tstep={0.05/fin}
 
 .options method=gear reltol=1e-4
-.tran {tstep} 300n 0 {tstep}
+.tran {tstep} 245n 0 {tstep}
 
 .control
 set num_threads=1

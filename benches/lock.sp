@@ -6,7 +6,7 @@ lewmark-quad calibration and lock
 .param tstep={0.05/fin}
 
 .options method=gear reltol=1e-4
-.tran {tstep} 620n 0 {tstep}
+.tran {tstep} 590n 0 {tstep}
 
 .control
 set num_threads=1
