@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from iq_figures import MeasureError, TRIM_BITS, crossings, first_crossing, quadrature, read_wrdata
+from iq_figures import MeasureError, TRIM_BITS, crossings, data_path, first_crossing, print_figures, quadrature, read_wrdata
 
 COLUMNS = ("det_p", "det_n", "i_p", "i_n", "q_p", "q_n", "en", "az", "cal", "half", "rst") + TRIM_BITS
 NEPER_DB = math.log(10) / 20
@@ -112,19 +112,14 @@ def main(argv=None):
     parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
-    try:
+
+    def compute():
         if not arguments.fin or not arguments.vdd:
             raise MeasureError("the LO frequency and the supply must be given (--fin, --vdd or SIGNOFF_FIN, SIGNOFF_VDD)")
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        data = arguments.data if os.path.isabs(arguments.data) else os.path.join(folder, arguments.data)
-        time, waves = read_wrdata(data, COLUMNS)
-        figures = cal_figures(time, waves, arguments.fin, arguments.vdd)
-    except MeasureError as error:
-        print(f"cal_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        time, waves = read_wrdata(data_path(arguments.data), COLUMNS)
+        return cal_figures(time, waves, arguments.fin, arguments.vdd)
+
+    return print_figures("cal_figures", compute)
 
 
 if __name__ == "__main__":

@@ -141,6 +141,23 @@ def trim_code(levels, vdd):
     return sum((level > vdd / 2) << (5 - index) for index, level in enumerate(levels))
 
 
+def data_path(name):
+    """A relative name lies in the run's folder."""
+    return name if os.path.isabs(name) else os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def print_figures(program, compute):
+    """Prints what compute returns as "name = value" lines, or why it could not, and returns the exit status."""
+    try:
+        figures = compute()
+    except MeasureError as error:
+        print(f"{program}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", default="lock.dat")
@@ -148,19 +165,14 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     parser.add_argument("--periods", type=int, default=40)
     arguments = parser.parse_args(argv)
-    try:
+
+    def compute():
         if not arguments.fin or not arguments.vdd:
             raise MeasureError("the LO frequency and the supply must be given (--fin, --vdd or SIGNOFF_FIN, SIGNOFF_VDD)")
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        data = arguments.data if os.path.isabs(arguments.data) else os.path.join(folder, arguments.data)
-        time, waves = read_wrdata(data, COLUMNS)
-        figures = lock_figures(time, waves, arguments.fin, arguments.vdd, arguments.periods)
-    except MeasureError as error:
-        print(f"iq_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        time, waves = read_wrdata(data_path(arguments.data), COLUMNS)
+        return lock_figures(time, waves, arguments.fin, arguments.vdd, arguments.periods)
+
+    return print_figures("iq_figures", compute)
 
 
 if __name__ == "__main__":

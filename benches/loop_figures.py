@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from iq_figures import MeasureError, read_wrdata
+from iq_figures import MeasureError, data_path, print_figures, read_wrdata
 
 COLUMNS = ("vtune", "kick")
 
@@ -87,19 +87,14 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", default="loop.dat")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
     arguments = parser.parse_args(argv)
-    try:
+
+    def compute():
         if not arguments.vdd:
             raise MeasureError("the supply must be given (--vdd or SIGNOFF_VDD)")
-        folder = os.environ.get("SIGNOFF_DIR", ".")
-        data = arguments.data if os.path.isabs(arguments.data) else os.path.join(folder, arguments.data)
-        time, waves = read_wrdata(data, COLUMNS)
-        figures = loop_figures(time, waves, arguments.vdd)
-    except MeasureError as error:
-        print(f"loop_figures: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        time, waves = read_wrdata(data_path(arguments.data), COLUMNS)
+        return loop_figures(time, waves, arguments.vdd)
+
+    return print_figures("loop_figures", compute)
 
 
 if __name__ == "__main__":

@@ -34,3 +34,65 @@ load, against 300 mVpp. The filter delivers only about 140 mVpp there, and the s
 is set by its output pole with about 100 fF of load. The buffer is now two stages, a lightly
 loaded first stage of 1.5 mA and the 3 mA output stage, dc coupled. This costs 1.5 mA a buffer
 more than the plan's budget of 3 mA, within the specification's power limit.
+
+Top of the OTA's range
+----------------------
+
+The plan asks for 40 dB of OTA gain up to VDD − 0.1 V. A five-transistor OTA with long mirror
+devices reached 43 dB, but only up to VDD − 0.21 to VDD − 0.29 V (``ota_gain``, every corner).
+Near the top the output PMOS has about 0.1 V across it and sits at the edge of saturation, where
+an lv device's gain is about 35 at 27 C, so VDD − 0.1 V is out of reach for this output stage.
+A telescopic OTA with a cascoded mirror was faster but its range ended at VDD − 0.35 to
+VDD − 0.43 V. The OTA now has NMOS cascodes and a simple PMOS mirror: gain of 30 to 64 up to
+0.89 V at tt. The loop locks at 6 GHz, ss_cold, only near 0.93 V, where the gain is lower, so the
+finite-gain residual there is larger than budgeted. The rows ``ota_gain``, ``ota_top`` and
+``ppf_fc_top`` stay listed.
+
+Detector sensitivity and offset
+-------------------------------
+
+The first detector gave 2 to 15 mV/dB against 30. Only 30 to 45 % of the input swing reached
+the squarer gates through small coupling capacitors and series switches, and 0.13 um upper
+devices set the gain by their own output resistance. The second cut has larger coupling
+capacitors, cascodes above the upper quads, resistive tails and common-mode feedback.
+Its untrimmed offset is dominated by the upper quads' threshold mismatch, which unbalances their
+current against a signal of about 2 uA per dB. At 160 kohm loads the offset's sigma was 280 mV,
+far outside the trim's range, and the load pole (14 ns) sat inside the loop. The loads are now
+25 kohm and the trim step 1 mV. This makes the nominal design lock, but the trim still covers
+well under one sigma of the offset, so the mismatch rows fail.
+
+Loop ringing
+------------
+
+With the 160 kohm detector loads the whole macro at tt, 4 GHz oscillated between 0.61 and 1.0 V
+of vtune after release. The detector's load pole near 11 MHz sat under a crossover near 90 MHz.
+With 50 kohm it still rang at about 25 MHz and decayed slowly. With 25 kohm and a 2 pF Cint the
+loop locks at 2, 4 and 6 GHz at tt.
+
+Common mode of the detector outputs
+-----------------------------------
+
+The detector's common-mode reference was 0.63 VDD, 0.76 V at tt, above the 0.65 to 0.75 V at
+which the OTA's input pair leaves saturation. The reference is now half of VDD.
+
+Cosimulation library path
+-------------------------
+
+signoff replaces $ROOT in a deck and the files that it includes, but not in a listed cell's own
+netlist, so a d_cosim model line inside lmq_sar could not find the Verilator library. The model
+line is now in the macro's bench harness.
+
+Comparator kickback
+-------------------
+
+The first comparator, with 8u/0.26u PMOS inputs, kicked the parked OTA's output by 100 mV at the
+clock edge and read 1 for both signs of the calibration input. Its inputs are now 1u/0.13u with
+kickback dummies.
+
+Run time of the lock deck
+-------------------------
+
+The first lock deck at 4 GHz took about 7 CPU minutes against a budget of 3. Doubling the
+largest time step barely helped, because ngspice's own truncation-error control keeps the step
+near 6 ps at 4 GHz. The decks were shortened to end soon after done rises, and the cal deck ends
+just after release.
