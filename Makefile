@@ -5,8 +5,7 @@ TEMP    ?=
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-temp_at = $(if $(TEMP),$(comma)temp=$(TEMP))
-comma := ,
+temp_at = $(if $(TEMP), --at temp=$(TEMP))
 
 .PHONY: all sim cal test unit signoff clean
 
@@ -14,13 +13,13 @@ all: sar
 
 include mk/sar.mk
 
+# one run at one corner, without the mismatch samples of the rows
 sim: sar
-	$(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --at fin=$(FIN)$(temp_at) \
-	  | grep -E "phase_error_deg|imbalance_db|vtune_v|lock $(CORNER)|Not a sign-off" \
+	$(SIGNOFF) sim $(CONFIG) lock --corner $(CORNER) --at fin=$(FIN)$(temp_at) --samples 0 \
 	  | tr ',' '\n' | grep -E "phase_error_deg|imbalance_db|vtune_v|trim_code|sign-off"
 
 cal: sar
-	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER)$(if $(TEMP), --at temp=$(TEMP)) \
+	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER)$(temp_at) --samples 0 \
 	  | tr ',' '\n' | grep -E "trim_code|residual_db|offset_before_db|sign-off"
 
 unit:
