@@ -103,9 +103,9 @@ xmfn load_n pcm vdd vdd sg13_lv_pmos w=8u l=1u ng=2 as=1.36p ad=1.36p ps=9.4u pd
 xrlp load_p cm vss rppd w=1u l=24u b=3                                                          $ 25k, keeps the load pole near 40 mhz, well above the loop
 xrln load_n cm vss rppd w=1u l=24u b=3
 
-* common-mode reference at half vdd, inside the ota's input range
-xrvt vdd vref vss rppd w=0.5u l=24u b=3                                                         $ 50k
-xrvb vref vss vss rppd w=0.5u l=24u b=3                                                         $ 50k
+* common-mode reference at 0.53 vdd, inside the ota's input range at every corner
+xrvt vdd vref vss rppd w=0.5u l=22.6u b=3                                                       $ 47k
+xrvb vref vss vss rppd w=0.5u l=25.5u b=3                                                       $ 53k
 xcvr vref vss cap_cmim w=10u l=10u
 
 * common-mode amplifier
