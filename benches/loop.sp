@@ -14,8 +14,8 @@ vmark kick 0 pulse(0 1 540n 20p 20p 1n 1)
 
 .control
 set num_threads=1
-save v(xdut.vtune) v(kick)
+save v(xdut.vtune) v(kick) v(xdut.rst)
 run
-wrdata loop.dat v(xdut.vtune) v(kick)
+wrdata loop.dat v(xdut.vtune) v(kick) v(xdut.rst)
 .endc
 .end

@@ -13,7 +13,7 @@ import numpy as np
 
 from iq_figures import MeasureError, data_path, print_figures, read_wrdata
 
-COLUMNS = ("vtune", "kick")
+COLUMNS = ("vtune", "kick", "rst")
 
 
 def recovery(times, unity_gain, pole):
@@ -60,6 +60,8 @@ def loop_figures(time, waves, vdd, observe=150e-9, max_error=0.08):
     before = (time > kick_start - 10e-9) & (time < kick_start - 0.5e-9)
     if before.sum() < 3:
         raise MeasureError("too little of the run before the charge step")
+    if np.any(waves["rst"][(time > kick_start - 10e-9) & (time < kick_end + observe)] > vdd / 2):
+        raise MeasureError("rst holds vtune at the charge step: the loop was never released")
     locked = float(np.mean(waves["vtune"][before]))
     after = (time >= kick_end + 20e-12) & (time <= kick_end + observe)
     if time[-1] < kick_end + 0.8 * observe:

@@ -96,3 +96,13 @@ The first lock deck at 4 GHz took about 7 CPU minutes against a budget of 3. Dou
 largest time step barely helped, because ngspice's own truncation-error control keeps the step
 near 6 ps at 4 GHz. The decks were shortened to end soon after done rises, and the cal deck ends
 just after release.
+
+Calibration at ss_cold
+----------------------
+
+At ss_cold the comparator read 0 on every trial, so the search ran the code to 63, the range
+check failed and calibration restarted without end. The lock and cal runs at ss_cold never
+release the loop. The OTA and the detector move the right way there (``loop_sign`` at ss_cold:
++210 mV and a rising output). ``cmp_chain`` at ss_cold decides correctly with its inputs at a
+0.556 V common mode and wrongly at 0.6 V, with the same 9 mV at the comparator's inputs, so the
+StrongARM's regeneration at 1.08 V and −40 C is the suspect. This is open.

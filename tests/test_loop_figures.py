@@ -15,7 +15,7 @@ def kicked_loop(unity_gain, pole, step=0.02, kick_at=400e-9, stop=700e-9):
     vtune = np.full_like(time, 0.8)
     after = time >= kick_at + 0.5e-9
     vtune[after] += step * loop_figures.recovery(time[after] - kick_at - 0.5e-9, unity_gain, pole)
-    return time, {"vtune": vtune, "kick": kick}
+    return time, {"vtune": vtune, "kick": kick, "rst": np.zeros_like(time)}
 
 
 def test_margin_formula_known_values():
@@ -63,3 +63,10 @@ def test_run_too_short_fails():
 
 def test_main_missing_file_fails(tmp_path):
     assert loop_figures.main([str(tmp_path / "absent.dat"), "--vdd", "1.2"]) == 1
+
+
+def test_loop_held_by_reset_fails():
+    time, waves = kicked_loop(2e8, 1e9)
+    waves["rst"] = np.full_like(time, 1.2)
+    with pytest.raises(loop_figures.MeasureError):
+        loop_figures.loop_figures(time, waves, 1.2)

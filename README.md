@@ -29,7 +29,33 @@ passes.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with
+the IHP SG13G2 models, with estimated wire loads, by `signoff run signoff/lewmark_quad.toml`
+(CI's run of this commit; the run folders hold each deck and log). The lock bench calibrates
+and locks the whole macro from enable, with the SAR's logic co-simulated through d_cosim.
+
+| figure (lock bench) | tt 2 GHz | tt 4 GHz | tt 6 GHz | ff_cold 4 GHz | ss_hot 4 GHz | limit |
+|---|---|---|---|---|---|---|
+| phase error (deg) | −0.24 | −0.39 | −0.50 | −1.12 | +0.01 | ±2.5 |
+| imbalance (dB) | 0.00 | +0.04 | +0.16 | +0.03 | +0.44 | ±0.5 |
+| image rejection (dB) | 53.7 | 48.1 | 40.0 | 40.1 | 31.8 | 28.8 at tt |
+| swing (mVpp differential) | 768 | 500 | 327 | 564 | 397 | 300 |
+| enable to within 0.1 dB (ns) | 550 | 552 | 528 | 555 | 530 | 500 at 4 GHz |
+| power (mW) | 10.8 | 10.7 | 10.7 | 13.5 | 7.9 | 22 at tt, 6 GHz |
+| locked Vtune (V) | 0.736 | 0.803 | 0.841 | 0.770 | 0.835 | |
+
+The loop locks at every frequency at tt and ff_cold. At ss_hot it locks at 2 and 4 GHz but at
+6 GHz the OTA runs out of range (5.7 dB of imbalance). At ss_cold the calibration never hands over
+to the loop, because the comparator misreads the trial decisions there (see the failures log).
+Of 30 fixed-seed mismatch samples at tt, 4 GHz, 16 calibrate and lock, with phase errors from
+−2.1 to +1.5 degrees. The other 14 have a detector offset beyond the trim's range, and the logic
+keeps recalibrating.
+
+CAL_LOOP_TEXT
+
+One lock run at ss_cold, 6 GHz took 580 s of CPU (CI's run, one ngspice thread, 124,038 time
+points), against a budget of 180 s. WALL_TIME_TEXT
+
 
 ## Use
 
