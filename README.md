@@ -9,7 +9,7 @@ resistor is an rppd in parallel with an sg13_lv NMOS in triode whose gate follow
 SAR trims the detector's offset, releases the loop from Vtune = 0, and raises done once a lock check
 passes.
 
-```
+``
             +---------+  ip,in  +-------+  i_p,i_n
  lo_p --50R-|         |-------->|  cml  |--------------+----> to mixer
  lo_n --50R-|   ppf   |  qp,qn  +-------+  q_p,q_n     |
@@ -25,13 +25,15 @@ passes.
  en, clk -->| sar |<----|  cmp  |
  done    <--| SV  | +-->|       |
             +-----+     +-------+
-```
+``
 
 ## Results
 
 Every figure below comes from the schematic (no layout is drawn yet), simulated in ngspice with
 the IHP SG13G2 models, with estimated wire loads, by `signoff run signoff/lewmark_quad.toml`
-(CI's run of this commit; the run folders hold each deck and log). The lock bench calibrates
+(a whole `.ci/run` in a fresh clone of commit 00bfb9f, which differs from the present one only in
+the pending list, the loop bench's check that the loop was released, and a unit setting of the
+OTA bench). The lock bench calibrates
 and locks the whole macro from enable, with the SAR's logic co-simulated through d_cosim.
 
 | figure (lock bench) | tt 2 GHz | tt 4 GHz | tt 6 GHz | ff_cold 4 GHz | ss_hot 4 GHz | limit |
@@ -47,14 +49,33 @@ and locks the whole macro from enable, with the SAR's logic co-simulated through
 The loop locks at every frequency at tt and ff_cold. At ss_hot it locks at 2 and 4 GHz but at
 6 GHz the OTA runs out of range (5.7 dB of imbalance). At ss_cold the calibration never hands over
 to the loop, because the comparator misreads the trial decisions there (see the failures log).
-Of 30 fixed-seed mismatch samples at tt, 4 GHz, 16 calibrate and lock, with phase errors from
-−2.1 to +1.5 degrees. The other 14 have a detector offset beyond the trim's range, and the logic
+Of 30 fixed-seed mismatch samples at tt, 4 GHz, 15 calibrate and lock, with phase errors from
+−2.1 to +1.5 degrees. The other 15 have a detector offset beyond the trim's range, and the logic
 keeps recalibrating.
 
-CAL_LOOP_TEXT
+The cal bench trims the detector on its calibration node and reads the result in dB by its own
+sensitivity. Over 10 fixed-seed mismatch samples a corner, 6 of 10 finish the search at tt,
+ss_hot and ff_cold, with residuals from −0.33 to +0.20 dB and untrimmed offsets from −0.76 to
++2.88 dB. The rest have offsets beyond the trim's range. The loop bench, a charge step onto Cint
+once locked, gives 62.8 degrees of margin at ff_cold, 2 GHz and 28.9 degrees at ss_hot, 2 GHz.
+At tt the recovery does not fit the one-pole loop model, so no margin is printed there.
 
-One lock run at ss_cold, 6 GHz took 580 s of CPU (CI's run, one ngspice thread, 124,038 time
-points), against a budget of 180 s. WALL_TIME_TEXT
+| block figure (block benches, every corner) | worst | limit |
+|---|---|---|
+| filter phase error at balance, open loop (`ppf`) | −1.01 deg (ff_cold, 6 GHz) | ±1.0 |
+| filter centre at Vtune = 0 (`ppf`) | 1.49 GHz (ff_cold) | 1.75 |
+| filter centre at VDD − 0.15 V (`ppf`) | 6.17 GHz (ss_cold) | 6.6 |
+| detector sensitivity (`det_gain`) | 7.7 mV/dB (ss_hot, 6 GHz); 21.99 at tt, 4 GHz | 30 |
+| detector ripple at a 2 GHz LO (`det_ripple`, ff_cold) | 0.16 mV | 5 |
+| I to Q coupling through the detector, 6 GHz (`det_input`) | −56.2 dB | −40 |
+
+The open items, each with its best figure, are in signoff/pending.
+
+One lock run at ss_cold, 6 GHz took about 580 s (the wall time of its run folder in the same run,
+one ngspice thread on one of 8 busy cores, 124,038 time
+points), against a budget of 180 s. The whole `.ci/run` on this 8-core machine took
+75 minutes of wall time and 571 CPU minutes (the same run of commit 00bfb9f, `time bash .ci/run`),
+against an aim of 30 minutes. On a 2-core machine it would not finish within CI's 120 minutes.
 
 
 ## Use
