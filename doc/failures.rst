@@ -39,12 +39,13 @@ Top of the OTA's range
 ----------------------
 
 The plan asks for 40 dB of OTA gain up to VDD − 0.1 V. A five-transistor OTA with long mirror
-devices reached 43 dB, but only up to VDD − 0.21 to VDD − 0.29 V (``ota_gain``, every corner).
+devices reached 43 dB, but only up to VDD − 0.21 to VDD − 0.29 V (``ota_gain`` on that first
+cut, every corner).
 Near the top the output PMOS has about 0.1 V across it and sits at the edge of saturation, where
 an lv device's gain is about 35 at 27 C, so VDD − 0.1 V is out of reach for this output stage.
 A telescopic OTA with a cascoded mirror was faster but its range ended at VDD − 0.35 to
-VDD − 0.43 V. The OTA now has NMOS cascodes and a simple PMOS mirror: gain of 30 to 64 up to
-0.89 V at tt. The loop locks at 6 GHz, ss_cold, only near 0.93 V, where the gain is lower, so the
+VDD − 0.43 V. The OTA now has NMOS cascodes and a simple PMOS mirror. A copy of ``ota_gain`` that prints the
+peak gain gave 64 at tt with a 0.55 V input common mode, and a gain of at least 30 up to 0.89 V. The loop locks at 6 GHz, ss_cold, only near 0.93 V, where the gain is lower, so the
 finite-gain residual there is larger than budgeted. The rows ``ota_gain``, ``ota_top`` and
 ``ppf_fc_top`` stay listed.
 
