@@ -18,15 +18,7 @@ xdac high low low low low low low load_p load_n nb_dac vdd 0 lmq_dac
 xota det_p det_n ota_out ota_mirror vtune high high az nb_ota vdd 0 lmq_ota
 xbias ibias nb_cml nb_det nb_dac nb_ota vdd 0 lmq_bias
 
-.subckt mixer_load gate
-xm1 0 gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=14u pd=14u
-xm2 0 gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=14u pd=14u
-cwire gate 0 10f
-.ends
-xli_p i_p mixer_load
-xli_n i_n mixer_load
-xlq_p q_p mixer_load
-xlq_n q_n mixer_load
+.include $ROOT/benches/mixer_load.inc
 
 .options method=gear reltol=1e-4
 .tran 10p 31n 0 10p

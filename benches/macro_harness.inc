@@ -16,16 +16,7 @@ ren en_src en 50
 
 xdut lo_p lo_n i_p i_n q_p q_n en clk done ibias vdd 0 lmq_top
 
-* mixer switches and their wire on every output
-.subckt mixer_load gate
-xm1 0 gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=14u pd=14u
-xm2 0 gate 0 0 sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7p ad=1.7p ps=14u pd=14u
-cwire gate 0 10f
-.ends
-xli_p i_p mixer_load
-xli_n i_n mixer_load
-xlq_p q_p mixer_load
-xlq_n q_n mixer_load
+.include $ROOT/benches/mixer_load.inc
 
 * the sar's logic, built by make sar
 .model lmq_sar_logic d_cosim simulation="$ROOT/build/lmq_sar_cosim.so" delay=10p
