@@ -3,10 +3,12 @@ lewmark-quad calibration, ending at the release of the loop
 .include $ROOT/netlist/lmq_top.spice
 .include $ROOT/benches/macro_harness.inc
 .param fin=4e9
+* nominal lo, 200 mv peak differential emf at a 0.3 v common mode
+.param lo_cm=0.3 lo_peak=0.1
 .param tstep={0.05/fin}
 
-.options method=gear reltol=1e-4
-.tran {tstep} 245n 0 {tstep}
+.options method=trap reltol=1e-3
+.tran {tstep} 150n 0 {tstep}
 
 .control
 set num_threads=1

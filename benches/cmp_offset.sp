@@ -1,52 +1,166 @@
-lmq_cmp offset and decision delay
+lmq_cmp offset, hysteresis and decision delay
 vdd vdd 0 {vdd}
 ibias vdd ib 20u
 xbias ib nb_cml nb_det nb_dac nb_ota vdd 0 lmq_bias
-
-* common mode from a parked, auto-zeroed ota
 vhigh high 0 {vdd}
-vota ocm 0 0.6
-xota ocm ocm out mirror vtune high high high nb_ota vdd 0 lmq_ota
+vcm cm 0 0.6
 
-* 100 MHz clock through a kit cell, clk rises at 2 ns, 12 ns, ...
-vpulse pulse 0 pulse({vdd} 0 2n 50p 50p 4.95n 10n)
+* clock and az as in lmq_top, clock rising at 0, 10, 20 ns and so on
+vpulse pulse 0 pulse(0 {vdd} 0 50p 50p 4.95n 10n)
 rsource pulse pin 50
-xclock clk pin vdd 0 sg13g2_inv_1
+xclock clk pin vdd 0 sg13g2_buf_2
+vazn azn_src 0 pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
+razn azn_src azn 50
+xazinv az_early azn vdd 0 sg13g2_inv_1
+xazdly az az_early vdd 0 sg13g2_dlygate4sd3_1
 
-* delay: -1 mV, then +1 mV, then -1 mV
-vstep step 0 pwl(0 -1m 9n -1m 9.1n 1m 19n 1m 19.1n -1m)
-estep stepp mirror step 0 1
-xfast stepp mirror clk fastp fastn vdd 0 lmq_cmp
+* input level from a parked ota held in az
+xlevel cm cm ocm mirror vt_level high high high nb_ota vdd 0 lmq_ota
+xld_level vt_level 0 cap_cmim w=11.5u l=11.5u
 
-* offset: slow ramp up, then down, 0.05 mV per decision
-vramp ramp 0 pwl(0 -4m 1.6u 4m 3.2u -4m)
-eramp rampp mirror ramp 0 1
-xslow rampp mirror clk slowp slown vdd 0 lmq_cmp
+* each input steps once az has opened and returns after the decision
+vgate gate 0 pulse(0 1 6n 0.5n 0.5n 5.5n 10n)
 
-.options method=gear reltol=1e-4
+* a trial at one level, then the trial under test, ending at 10 and 20 ns
+.param prior=0 level=0
+vtest test 0 pwl(0 {prior} 12.9n {prior} 13n {level})
+bslow slow_src 0 v = v(mirror) + v(test) * v(gate)
+rslow slow_src slowin 2k
+rslowref mirror slowref 2k
+xslow slowin slowref clk az nb_ota slowp slown vdd 0 lmq_cmp
+
+* integration gain of the ota into a comparator, +q or -q in every trial
+.param qsign=1
+vq q 0 dc {qsign * 0.25m}
+eint_p int_p cm q 0 0.5
+eint_n int_n cm q 0 -0.5
+xint int_p int_n int_out int_mir vt_int high high az nb_ota vdd 0 lmq_ota
+xld_int vt_int 0 cap_cmim w=11.5u l=11.5u
+xcmp_int int_out int_mir clk az nb_ota int_dec int_decb vdd 0 lmq_cmp
+
+.options method=trap reltol=1e-3
 .control
 set num_threads=1
-save v(vdd) v(clk) v(fastp) v(fastn) v(slowp) v(ramp) v(mirror)
-tran 10p 3.2u
+save v(vdd) v(clk) v(slowp) v(slown) v(xslow.gatep) v(xslow.gaten) v(xcmp_int.gatep) v(xcmp_int.gaten)
 
-meas tran t_clk_up when v(clk)=v(vdd)/2 rise=2
-meas tran t_out_up when v(fastp)=v(vdd)/2 rise=1 td=10n
-meas tran t_clk_down when v(clk)=v(vdd)/2 rise=3
-meas tran t_out_down when v(fastn)=v(vdd)/2 rise=1 td=20n
-let delay_rise = (t_out_up - t_clk_up) * 1e12
-let delay_fall = (t_out_down - t_clk_down) * 1e12
+* integration gain into the pair from the trial ending at 20 ns with +q and -q, and the coupling
+* of a 4 mV step to the pair
+set sum_int_text = "0"
+set sum_pair_text = "0"
+set sign_text = "1"
+set step_text = "0.004"
+repeat 2
+  alterparam qsign=$sign_text
+  alterparam level=$step_text
+  reset
+  tran 10p 20.5n
+  meas tran int_a find v(xcmp_int.gatep) at=19.95n
+  meas tran int_b find v(xcmp_int.gaten) at=19.95n
+  meas tran pair_a find v(xslow.gatep) at=19.95n
+  meas tran pair_b find v(xslow.gaten) at=19.95n
+  let sign = $sign_text
+  let sum_int = $sum_int_text + sign * (int_a - int_b) * 1e3
+  let sum_pair = $sum_pair_text + sign * (pair_a - pair_b) * 1e3
+  set sum_int_text = "$&sum_int"
+  set sum_pair_text = "$&sum_pair"
+  set sign_text = "-1"
+  set step_text = "-0.004"
+end
 
-meas tran t_trip_up when v(slowp)=v(vdd)/2 rise=1 td=20n
-meas tran t_trip_down when v(slowp)=v(vdd)/2 fall=1 td=1.6u
-meas tran ramp_up find v(ramp) at=t_trip_up
-meas tran ramp_down find v(ramp) at=t_trip_down
-let offset = (ramp_up + ramp_down) / 2 * 1e3
-let hysteresis = (ramp_up - ramp_down) * 1e3
-meas tran common_mode avg v(mirror) from=100n to=200n
+* offset by bisection over -48 to +48 mV, ten runs, each after a trial 1 mV to the other side
+* of zero; every run starts a new plot, so the
+* search's state is kept in variables
+set lower_text = "-0.048"
+set upper_text = "0.048"
+set pair_text = "0"
+set level_text = "0"
+repeat 10
+  let level = ($lower_text + $upper_text) / 2
+  let prior = level - 1e-3 * ((level gt 0) - (level lt 0))
+  set level_text = "$&level"
+  set prior_text = "$&prior"
+  alterparam level=$level_text
+  alterparam prior=$prior_text
+  reset
+  tran 10p 25n
+  meas tran slow_v find v(slowp) at=24.5n
+  meas tran vdd_now find v(vdd) at=24.5n
+  meas tran pair_a find v(xslow.gatep) at=20n
+  meas tran pair_b find v(xslow.gaten) at=20n
+  let pair_mv = (pair_a - pair_b) * 1e3
+  let level = $level_text
+  let lower = $lower_text
+  let upper = $upper_text
+  if slow_v gt vdd_now / 2
+    let upper = level
+  else
+    let lower = level
+  end
+  set lower_text = "$&lower"
+  set upper_text = "$&upper"
+  set pair_text = "$&pair_mv"
+end
 
-echo "delay_ps = $&delay_rise"
-echo "delay_fall_ps = $&delay_fall"
-echo "offset_mv = $&offset"
-echo "hysteresis_mv = $&hysteresis"
+let lower = $lower_text
+let upper = $upper_text
+let found = (upper lt 0.0479) and (lower gt -0.0479)
+let offset = (lower + upper) / 2
+set offset_text = "$&offset"
+set found_text = "$&found"
+
+* delay from the edge at 20 ns with 1 mV of overdrive about the offset, both ways
+let up_prior = offset - 1e-3
+let up_level = offset + 1e-3
+set up_prior_text = "$&up_prior"
+set up_level_text = "$&up_level"
+alterparam prior=$up_prior_text
+alterparam level=$up_level_text
+reset
+tran 10p 25n
+let t_out = 0
+meas tran t_clk when v(clk)=v(vdd)/2 rise=3
+meas tran t_out when v(slowp)=v(vdd)/2 rise=1 td=15n
+let delay_rise = (t_out - t_clk) * 1e12
+let rise_ok = (t_out gt t_clk) and (t_out lt t_clk + 5n)
+set delay_rise_text = "$&delay_rise"
+set rise_ok_text = "$&rise_ok"
+
+alterparam prior=$up_level_text
+alterparam level=$up_prior_text
+reset
+tran 10p 25n
+let t_out = 0
+meas tran t_clk when v(clk)=v(vdd)/2 rise=3
+meas tran t_out when v(slown)=v(vdd)/2 rise=1 td=15n
+let delay_fall = (t_out - t_clk) * 1e12
+let delay_ok = $rise_ok_text and (t_out gt t_clk) and (t_out lt t_clk + 5n)
+let delay_rise = $delay_rise_text
+let offset_mv = $offset_text * 1e3
+let found = $found_text and delay_ok
+
+* referred to the pair, then to the detector by the integration gain, and to imbalance
+* at 20 mV/dB (1 mV a DAC step of 0.05 dB)
+let gain_per_mv = $sum_int_text / 0.5
+let coupling = $sum_pair_text / 8
+let offset_pair_mv = offset_mv * coupling
+let offset_uv = offset_pair_mv / gain_per_mv * 1e3
+let offset_db = offset_uv * 1e-3 / 20
+let offset_quarter_steps = offset_uv / 250
+let quarter_step_decided = found and (abs(offset_uv) lt 250)
+
+echo "quarter_step_decided = $&quarter_step_decided"
+if delay_ok
+  echo "delay_ps = $&delay_rise"
+  echo "delay_fall_ps = $&delay_fall"
+end
+if found
+  echo "offset_mv = $&offset_mv"
+  echo "offset_pair_mv = $&offset_pair_mv"
+  echo "coupling = $&coupling"
+  echo "gain_per_mv = $&gain_per_mv"
+  echo "offset_uv = $&offset_uv"
+  echo "offset_db = $&offset_db"
+  echo "offset_quarter_steps = $&offset_quarter_steps"
+end
 .endc
 .end

@@ -1,5 +1,6 @@
 lmq_det input load and i to q coupling
-.param vcm=0.85
+.param vcm={vdd-0.2}
+.param calmode=0
 
 vdd vdd 0 {vdd}
 ibias vdd ib 20u
@@ -15,8 +16,7 @@ rin sin in 300
 rqp sqp qp 300
 rqn sqn qn 300
 
-vcal cal 0 {calmode}
-.param calmode=0
+vcal cal 0 {calmode*vdd}
 xdet ip in qp qn cal det_p det_n load_p load_n nb_det vdd 0 lmq_det
 
 .control
@@ -26,15 +26,13 @@ let yin = (v(sip) - v(ip))/300/v(ip)
 let cin = imag(yin)/(2*pi*frequency)*1e15
 let couple = db(v(qp)/v(ip))
 let couple_n = db(v(qn)/v(ip))
-let cin_2g = cin[0]
-let cin_6g = cin[2]
-let couple_2g = couple[0]
-let couple_6g = couple[2]
-let couple_n_6g = couple_n[2]
-echo "cin_ff_2g = $&cin_2g"
-echo "cin_ff_6g = $&cin_6g"
-echo "i_to_q_db_2g = $&couple_2g"
-echo "i_to_q_db_6g = $&couple_6g"
-echo "i_to_qn_db_6g = $&couple_n_6g"
+let cin_ff_2g = cin[0]
+let cin_ff_6g = cin[2]
+let i_to_q_db_6g = couple[2]
+let i_to_qn_db_6g = couple_n[2]
+echo "cin_ff_2g = $&cin_ff_2g"
+echo "cin_ff_6g = $&cin_ff_6g"
+echo "i_to_q_db_6g = $&i_to_q_db_6g"
+echo "i_to_qn_db_6g = $&i_to_qn_db_6g"
 .endc
 .end

@@ -96,7 +96,8 @@ def settling_time(times, values, final, band):
     return times[outside[-1] + 1]
 
 
-def lock_figures(time, waves, frequency, vdd, window_periods, settle_band_db=0.1):
+def lock_figures(time, waves, frequency, vdd, min_window=100e-9, settle_band_db=0.1, step_periods=4):
+    """Lock figures from the stretch after done has risen; a run in which done never rises gives done_ns alone."""
     i_diff = waves["i_p"] - waves["i_n"]
     q_diff = waves["q_p"] - waves["q_n"]
     period = 1.0 / frequency
@@ -105,33 +106,46 @@ def lock_figures(time, waves, frequency, vdd, window_periods, settle_band_db=0.1
     enable = first_crossing(time, waves["en"], half, rising=True)
     if enable is None:
         raise MeasureError("en never rose")
-    release = last_crossing(time, waves["rst"], half, rising=False)
-    if release is None:
-        raise MeasureError("rst never fell: the loop was never released")
     done = first_crossing(time, waves["done"], half, rising=True, after=enable)
+    if done is None:
+        return {"done_ns": float("nan")}
+    if first_crossing(time, waves["done"], half, rising=False, after=done) is not None:
+        raise MeasureError("done fell again after it had risen")
+    release = first_crossing(time, waves["rst"], half, rising=False, after=enable)
+    if release is None or release > done:
+        raise MeasureError("done rose although rst never released the loop")
 
-    final_start = time[-1] - window_periods * period
-    imbalance, phase_error = quadrature(time, i_diff, q_diff, frequency, final_start, window_periods)
+    # final window: whole LO periods from done to the end of the run
+    periods = int(math.floor((time[-1] - done) * frequency + 1e-6))
+    if periods * period < min_window:
+        raise MeasureError(f"the run ends {1e9 * (time[-1] - done):.3g} ns after done, "
+                           f"less than the {1e9 * min_window:.3g} ns window")
+    final_start = time[-1] - periods * period
+    imbalance, phase_error = quadrature(time, i_diff, q_diff, frequency, final_start, periods)
+    first_half = quadrature(time, i_diff, q_diff, frequency, final_start, periods // 2)[0]
+    second_half = quadrature(time, i_diff, q_diff, frequency, time[-1] - (periods // 2) * period, periods // 2)[0]
     window = time >= final_start
     swing = min(np.ptp(i_diff[window]), np.ptp(q_diff[window]))
 
-    # imbalance against time, one window of 4 periods a step
-    step_periods = 4
-    starts = np.arange(enable, final_start, step_periods * period)
+    # imbalance against time, one short window a step, held to the final window's mean
+    starts = np.arange(enable, time[-1] - step_periods * period, step_periods * period)
     track = [quadrature(time, i_diff, q_diff, frequency, start, step_periods)[0] for start in starts]
     settled = settling_time(starts + step_periods * period, track, imbalance, settle_band_db)
 
+    after_release = time >= release
     figures = {
+        "done_ns": 1e9 * (done - enable),
         "phase_error_deg": phase_error,
         "imbalance_db": imbalance,
         "irr_db": image_rejection_db(10 ** (imbalance / 20), phase_error),
         "swing_mvpp": 1e3 * swing,
         "t_settle_ns": 1e9 * (settled - enable) if settled is not None else float("nan"),
+        "window_drift_db": second_half - first_half,
         "vtune_start_mv": 1e3 * float(np.interp(release, time, waves["vtune"])),
+        "vtune_min_mv": 1e3 * float(np.min(waves["vtune"][after_release])),
         "power_mw": 1e3 * vdd * float(-np.mean(waves["idd"][window])),
         "vtune_v": float(np.mean(waves["vtune"][window])),
         "release_ns": 1e9 * (release - enable),
-        "done_ns": 1e9 * (done - enable) if done is not None else float("nan"),
         "trim_code": trim_code([waves[name][-1] for name in TRIM_BITS], vdd),
     }
     return figures
@@ -163,14 +177,13 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", default="lock.dat")
     parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
-    parser.add_argument("--periods", type=int, default=40)
     arguments = parser.parse_args(argv)
 
     def compute():
         if not arguments.fin or not arguments.vdd:
             raise MeasureError("the LO frequency and the supply must be given (--fin, --vdd or SIGNOFF_FIN, SIGNOFF_VDD)")
         time, waves = read_wrdata(data_path(arguments.data), COLUMNS)
-        return lock_figures(time, waves, arguments.fin, arguments.vdd, arguments.periods)
+        return lock_figures(time, waves, arguments.fin, arguments.vdd)
 
     return print_figures("iq_figures", compute)
 

@@ -20,7 +20,7 @@ xbias ibias nb_cml nb_det nb_dac nb_ota vdd 0 lmq_bias
 
 .include $ROOT/benches/mixer_load.inc
 
-.options method=gear reltol=1e-4
+.options method=trap reltol=1e-3
 .tran 10p 31n 0 10p
 
 .control
@@ -29,11 +29,11 @@ save det_p det_n ota_out vtune
 run
 let det = v(det_p) - v(det_n)
 meas tran det_v avg det from=25n to=29n
-meas tran out_start find v(ota_out) at=29.5n
-meas tran out_end find v(ota_out) at=30.5n
+meas tran out_start find v(ota_out) at=29.1n
+meas tran out_end find v(ota_out) at=29.3n
 meas tran vtune_v avg v(vtune) from=25n to=31n
 let det_diff_mv = det_v*1e3
-let ota_slope_mv_per_ns = (out_end - out_start)*1e3
+let ota_slope_mv_per_ns = (out_end - out_start)*1e3/0.2
 let vtune_mv = vtune_v*1e3
 echo "det_diff_mv = $&det_diff_mv"
 echo "ota_slope_mv_per_ns = $&ota_slope_mv_per_ns"

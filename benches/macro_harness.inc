@@ -2,9 +2,9 @@
 vdd vdd 0 {vdd}
 ibias vdd ibias 20u
 
-* lo, 200 mv peak differential emf, 50 ohm a side, 0.3 v common mode
-vlop lo_p_src 0 sin(0.3 0.1 {fin})
-vlon lo_n_src 0 sin(0.3 -0.1 {fin})
+* lo behind 50 ohm a side, from the deck's lo_cm and lo_peak
+vlop lo_p_src 0 sin({lo_cm} {lo_peak} {fin})
+vlon lo_n_src 0 sin({lo_cm} {-lo_peak} {fin})
 rlop lo_p_src lo_p 50
 rlon lo_n_src lo_n 50
 

@@ -105,3 +105,159 @@ it is given.
      - The logic keeps cal for one cycle after the flip, and the cal bench reads the detector
        there. Reading the OTA's current with az closed is not built.
      - Cal bench ``residual_db``. The OTA's share is still open and listed.
+
+Review of the first cut
+-----------------------
+
+The first transistor-level cut was read as a design review from its netlists, benches,
+measurement scripts and the waveforms of its lock runs, with a few short block runs. Each
+finding below has its fix in the blocks and benches, and the run that covers it. "Open" means
+the row is run and printed and stands in the pending list with its best figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - F1
+     - serious
+     - At ss_cold the StrongARM decides nothing within 5 ns (regeneration time constant about
+       1.9 ns), so every trial misreads and the loop is never released.
+     - Double-tail latch with a PMOS input pair, inputs coupled through cap_cmim reset by az.
+     - ``cmp_chain`` and ``cmp_offset`` at every corner (rows ``cal_decision_positive``,
+       ``cal_decision_negative``, ``cmp_delay``, ``cmp_decision_delay``): met. Lock, cal and
+       loop rows at ss_cold: see their own entries.
+   * - F2
+     - serious
+     - Untrimmed detector offset beyond the trim: 15 of 30 mismatch samples never release.
+     - Upper quads at four times the area, strong-inversion loads, a DAC whose codes 4 to 59
+       span ten sigma plus twice the mean.
+     - ``det_gain`` over 30 samples (row ``det_offset_sigma``), ``dac_step`` (``dac_span``),
+       cal with 10 samples a corner (``detector_offset``). Sigma stays near 1.2 dB, so the step
+       is 0.14 to 1.2 dB: open, chopping is the next step.
+   * - F3
+     - serious
+     - Detector sensitivity falls 5.5 times across the band, 7.7 mV/dB at ss_hot, 6 GHz.
+     - Filter capacitance halved and rppd doubled; buffers with RC source degeneration in the
+       first stage.
+     - ``cml_gain`` (``cml_flatness``, ``cml_swing``) and ``det_gain`` (``det_sensitivity``) at
+       every corner and LO. Flatness 1.15 to 1.53; sensitivity still 5.6 mV/dB at ss_hot, 6 GHz:
+       open.
+   * - F4
+     - serious
+     - Tuning range: 6.17 GHz at VDD − 0.15 V at ss_cold.
+     - Tuning NMOS of 46 um with a shunt-NMOS bridge correction; C halved for the source's
+       division.
+     - ``ppf`` (``ppf_fc_top``): 5.66 GHz at ss_cold at VDD − 0.15 V, open; 6 GHz locks at about
+       0.94 V there.
+   * - F5
+     - serious
+     - OTA without a 40 dB window near VDD; finite-gain residual 0.16 to 0.7 dB.
+     - Calibration level held by az near the middle of the lock range (a replica of the tuning
+       NMOS), slew boost on the tail.
+     - ``ota_gain`` (``ota_residual``: 0.022 to 0.032 dB at 30 mV/dB, met; ``ota_gain`` and
+       ``ota_top``: open).
+   * - F6
+     - serious
+     - Lock rows pass while done never rises.
+     - The lock script prints done_ns alone when done never rises, and takes every figure from a
+       window of at least 100 ns after done. The lock-check margin is a parameter of the logic.
+     - Lock bench at every corner and LO (row ``lock_done``); unit tests of the lock script
+       with a run in which done never rises and with a window shorter than 100 ns.
+   * - F7
+     - serious
+     - The loop bench probes a loop still ringing from the lock check.
+     - A loop deck without the logic, trim at mid code, released from Vtune = 0. Tones of
+       current onto vtune give T = Z_open/Z_closed − 1 at each tone, with the OTA parked for
+       Z_open. The script refuses a window that starts less than five loop time constants after
+       lock or in which vtune drifts by more than 1 mV.
+     - Loop bench at every corner and LO (``loop_phase_margin``, ``loop_unity_gain``); unit tests
+       with three-pole loops of known margin, a step in the baseline and a window too soon after
+       lock.
+   * - F8
+     - serious
+     - Settling 528 to 555 ns: release 213 ns after en, and the lock check's release kicks
+       vtune.
+     - One cycle a bit, release 133 ns after en, trim restored a cycle before unparking.
+     - ``sar_smoke`` (``sar_release``); lock bench ``t_settle_ns`` at every corner
+       (``settling_time``).
+   * - F9
+     - moderate
+     - The cal node sits about 15 dB below the lock level.
+     - Summing capacitors of 60 fF behind switches that are open in normal mode.
+     - ``det_cal`` (``det_cal_level``): 5.1 to 9.1 dB below the lock level, 2.1 to 6.1 dB below
+       the ideal equal sum, open. Lock bench over 30 samples (``imbalance_mismatch``).
+   * - F10
+     - moderate
+     - Comparator kickback of −20 mV on the parked output; 3-sigma offset 0.08 dB.
+     - Capacitive coupling reset by az, always-on tail, grounded-gate cascodes on the pair's
+       drains, 8u/0.26u pair.
+     - ``cmp_offset`` with 10 samples a corner (``cmp_offset_referred``): 0.078 dB at 3 sigma at
+       tt and ss_cold, open after three sizings.
+   * - F11
+     - moderate
+     - The co-simulated outputs are 0 until the first clock edge, so vtune starts at 0.16 V.
+     - Outputs whose idle value is 1 leave the logic inverted and cross through sg13g2_inv_1;
+       the outputs are forced idle while en or its synchroniser is low.
+     - ``sar_smoke`` checks the first time point; lock bench ``vtune_min_mv``
+       (``vtune_excursion``) and ``nolo`` (``nolo_vtune``).
+   * - F12
+     - moderate
+     - The whole sign-off run took 75 minutes on 8 cores.
+     - Trapezoidal integration at reltol=1e-3, shorter loop, cal and lock decks.
+     - Whole run timed and recorded in the README.
+   * - F13
+     - moderate
+     - The detector's common-mode loop has no stability figure; det_cal has no row.
+     - Common-mode loop without the sense-node capacitor, half the feedback mirror.
+     - ``det_cmfb`` (``det_cm_loop``: at most 6.5 % overshoot, met; ``det_load_pole``); every bench
+       has a row.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - P1
+     - serious
+     - A lower lock point at half C needs about 270 um of tuning NMOS with a bridge Cp/C of 0.45.
+     - The lock point stays high. Cp/C is about 0.074 at the 6.6 GHz point at ss_cold.
+     - ``ppf`` phase split at balance (``ppf_phase_error_2g`` to ``_6g``): −0.25 to +0.15
+       degrees at every corner, met.
+   * - P2
+     - serious
+     - Release at 160 ns did not add up, and a weak-inversion OTA slews 0.8 V in 100 to 380 ns.
+     - One cycle a bit (release 133 ns after en); a slew boost on the OTA's tail.
+     - ``ota_gain`` (``ota_slew``: 19.9 to 44.3 ns, met); ``sar_release``.
+   * - P3
+     - serious
+     - Four times the upper-quad area leaves the offset sigma near 1.06 dB.
+     - Sigma measured over 30 samples before the DAC was sized: 1.23 dB, so chopping is needed.
+     - ``det_offset_sigma``, open; chopping is not built.
+   * - P4
+     - moderate
+     - The double-tail latch alone does not cure ss_cold: the input pair's overdrive fails too.
+     - Inputs coupled through capacitors reset by az to a bias made for the pair.
+     - ``cmp_chain`` at ss_cold with the inputs at the OTA's own levels: met.
+   * - P5
+     - moderate
+     - A gain of 200 near the rail needs a weak-inversion mirror whose doublet costs margin.
+     - The residual is met by calibrating at a level near the middle of the lock range.
+     - ``ota_residual``, met; ``loop_phase_margin``.
+   * - P6
+     - moderate
+     - A lock count of twice the settling makes the lock deck about 810 ns.
+     - Lock count a parameter set from the measured settling; the deck ends 100 ns after the
+       latest done.
+     - Whole run timed and recorded in the README.

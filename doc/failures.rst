@@ -107,3 +107,71 @@ release the loop. The OTA and the detector move the right way there (``loop_sign
 +210 mV and a rising output). ``cmp_chain`` at ss_cold decides correctly with its inputs at a
 0.556 V common mode and wrongly at 0.6 V, with the same 9 mV at the comparator's inputs, so the
 StrongARM's regeneration at 1.08 V and −40 C is the suspect. This is open.
+
+Gate-bridge correction against Vtune
+------------------------------------
+
+A fixed capacitor offset between the I branch's shunt capacitor and the Q branch's series
+capacitor cannot hold the phase split within 0.5 degree over the lock range. In the filter with
+half the first cut's capacitance, the bridge lag of the tuning NMOS grows from about
+−1.7 degrees at 2 GHz to −3.7 degrees at 6.6 GHz as its channel inverts (``ppf`` at ss_cold,
+ideal capacitors in place of cap_cmim). The correction is now a shunt NMOS on ip and on in, source
+and drain tied to the node, whose gates share one node fed from vtune through an rppd. Its
+channel capacitance follows Vtune, process and temperature as the bridge does, and ``ppf`` gives
+−0.25 to +0.15 degrees at the balance points at every corner.
+
+A probe of the filter with ideal capacitors missed the capacitor corners. With cap_cmim at bcs
+the centre at Vtune = 0 rose from 1.63 to 1.78 GHz at ff_cold. The rppd was lengthened to 5.4 um.
+
+Buffer swing at ss_hot, 6 GHz
+-----------------------------
+
+The buffers give 338 mVpp at ss_hot, 6 GHz against 360 (``cml_gain``). The filter delivers about
+153 mVpp into each buffer there, so 360 needs a gain of 2.35 against 2.21. Three sizings were
+run. The first-cut buffer behind the new filter gave a flatness of 1.83 to 1.90 and 308 mVpp. A
+first stage of 2.4 mA with RC source degeneration (250 to 300 ohm, 130 to 200 fF) gave a flatness
+of 1.42 to 1.53 and 318 to 337 mVpp. An output stage of 4 to 4.5 mA at 186 to 210 ohm gave 321 to
+329 mVpp, because its larger pair loads the first stage. The limit is the gain-bandwidth into
+about 105 fF a side within 6 mA.
+
+OTA slew boost
+--------------
+
+A slew boost device whose source was the inn follower's 1 uA node could never carry more than
+that current, and the output slewed at 0.48 mV/ns. A first replica version let its sense node
+stay at the replica's tail voltage, so the boost device stayed partly on and gm at balance was
+246 uS instead of 131. The boost now compares a copy of the replica's inp-side current with a
+4 uA sink, which holds the sense node near vss at balance. A bleed of current into the cascode
+sources raised the gain to about 200 but left only 19 uA to slew, about 80 ns to 0.95 V, and was
+dropped.
+
+A long strong-inversion NMOS diode as the calibration level gave 0.74 V at both tt and ss_cold,
+below the ss_cold lock range (a residual of 2.3 mV). The level is now a replica of the tuning
+NMOS with its source lifted by an rppd. At ff_cold and a 0.65 V input common mode the input pair
+had 45 mV across it and a gain of 68; the cascode gate is now lifted 80 mV by an rppd.
+
+Detector offset against the trim step
+-------------------------------------
+
+The untrimmed offset's sigma over 30 samples at tt, 4 GHz, 360 mVpp stays near 1.2 dB against
+0.44 (``det_gain``). Gate-offset runs put about 24 mV of the 29 mV in the upper quads, each
+device moving the output 3.1 mV per mV of threshold offset. Three sizings were run: four times
+the upper-quad area (33.3 mV, 1.35 dB), strong-inversion loads added (31.9 mV, 1.32 dB), and
+twice the tail current at half the load (27.2 mV, 1.23 dB). With 55 codes spanning ten sigma
+the step is 6.6 to 8.7 mV, 0.14 to 1.2 dB, against 0.05. Chopping the upper quads is the next
+step and needs a chop clock and an integration over a whole chop period.
+
+Source degeneration of the upper quad was tried and removed: a degenerated pair's differential
+current is v/R whatever its tail current, so the product vanished (0.7 to 4.9 mV/dB).
+
+Detector load pole and common-mode loop
+---------------------------------------
+
+The first cut's load pole sat at 34 to 46 MHz, inside the loop, because the DAC's 252 um of
+weight drains hung on the load nodes through the steering switches and the 37 fF filter
+capacitors loaded them. The DAC's unit weights are now cascoded and the filter capacitors are
+5 fF behind 50 kohm, which puts the pole at 141 to 161 MHz (``det_cmfb``). The common-mode loop
+overshot by 40 % with 1 pF on its sense node, a second low pole. Without that capacitor and with
+half the feedback mirror it overshoots by at most 6.5 %. Its output common mode still falls by
+about 50 mV at 600 mVpp and varies with mismatch (sigma 63 mV), because the loop's gain is held
+low for margin.

@@ -1,32 +1,49 @@
 .subckt lmq_ota inp inn out mirror vtune rst park az nbias vdd vss
 
-* split tail, 25 uA a side
-xtailp sp nbias vss vss sg13_lv_nmos w=10u l=1u ng=5 as=1.70p ad=1.70p ps=13.4u pd=13.4u        $ five unit fingers, slew needs 50 uA in all
-xtailn sn nbias vss vss sg13_lv_nmos w=10u l=1u ng=5 as=1.70p ad=1.70p ps=13.4u pd=13.4u
+* tail, 10 ua
+xtail tail nbias vss vss sg13_lv_nmos w=4u l=1u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u              $ two bias units
 
-* input pair with degeneration between the sources
-* gm is set here: gm ~ 1/(r/2 + 1/gm_input), 135 uS at tt
-* the resistor carries no bias current, so it costs no headroom
-xinp dp inp sp vss sg13_lv_nmos w=20u l=0.5u ng=4 as=1.70p ad=1.70p ps=13.4u pd=13.4u         $ weak inversion, low vgs keeps the tail saturated at 0.55 V common mode
-xinn dn inn sn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=1.70p ad=1.70p ps=13.4u pd=13.4u
-xdeg sp sn vss rppd w=0.5u l=18u                                                                 $ about 9.5 kohm
+* input pair
+xinp dp inp tail vss sg13_lv_nmos w=10u l=0.26u ng=2 as=1.70p ad=1.70p ps=10.7u pd=10.7u        $ weak inversion for gm, short so its gate barely loads the detector
+xinn dn inn tail vss sg13_lv_nmos w=10u l=0.26u ng=2 as=1.70p ad=1.70p ps=10.7u pd=10.7u
 
 * nmos cascodes
-xcasp mirror ncas dp vss sg13_lv_nmos w=20u l=0.5u ng=4 as=1.70p ad=1.70p ps=13.4u pd=13.4u   $ the lv input alone has an intrinsic gain of only 15 to 25
+xcasp mirror ncas dp vss sg13_lv_nmos w=20u l=0.5u ng=4 as=1.70p ad=1.70p ps=13.4u pd=13.4u
 xcasn out ncas dn vss sg13_lv_nmos w=20u l=0.5u ng=4 as=1.70p ad=1.70p ps=13.4u pd=13.4u
 
-* simple mirror: one vsd of headroom keeps vtune's range near vdd
-xldp mirror mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22.7u pd=22.7u
-xldn out mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22.7u pd=22.7u
+* mirror
+xldp mirror mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=19.4u pd=19.4u      $ small, so the mirror pole stays near 60 mhz at ss_cold
+xldn out mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 
-* nmos cascode bias
-xbiasp pcas nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 5 uA
-xpcasd pcas pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u       $ small w/l, leaves about 0.15 V across the mirror pair
+* upward slew boost
+* a replica pair's inp side, copied onto a 4 ua sink, exceeds it only once inp leads by about
+* 0.1 v; the excess lands in the sense diode and the boost device adds 40 times it to the tail
+xrtail rtail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ 5 ua
+xrinp rpd inp rtail vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ strong inversion for a threshold near 0.1 v, small gate on the detector
+xrinn vdd inn rtail vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrpd rpd rpd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrpc sense rpd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrsink sense nbias vss vss sg13_lv_nmos w=1.6u l=1u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u      $ 4 ua, holds sense near vss at balance
+xsense sense sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xboost tail sense vss vss sg13_lv_nmos w=40u l=1u ng=8 as=6.8p ad=6.8p ps=48u pd=48u
+
+* cascode bias
+xbiasp pcas nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ 5 ua
+xpcasd pcas pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
 xpcopy ncas pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xncasd ncas ncas vss vss sg13_lv_nmos w=0.3u l=2.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u     $ strong inversion, puts ncas near 0.8 V
+xncasd ncas ncas nsrc vss sg13_lv_nmos w=0.3u l=2.5u ng=1 as=0.10p ad=0.10p ps=1.28u pd=1.28u     $ strong inversion
+xrncas nsrc vss vss rppd w=0.5u l=31u                                                            $ 16k, lifts ncas to about 0.83 v so the pair keeps its vds at ff_cold
+
+* calibration level
+* a tuning-device replica at 5 ua with its source lifted like the filter's, so az holds out near
+* the middle of the lock range at every corner and the trim absorbs most of the finite-gain error
+xpref cref pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xnref cref cref rsrc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xrref rsrc vss vss rppd w=0.5u l=131u                                                            $ 66k, about 0.34 v
+xcref cref vss cap_cmim w=20u l=20u
 
 * integrating capacitor
-xcint vtune vss cap_cmim w=36.5u l=36.5u                                                        $ 2 pf, loop crossover near 15 mhz at 4 ghz
+xcint vtune vss cap_cmim w=36.5u l=36.5u                                                        $ 2 pf, loop crossover 16 to 32 mhz at 30 mv/db
 
 * complements
 xparkb parkb park vdd vss sg13g2_inv_1
@@ -36,10 +53,9 @@ xazb azb az vdd vss sg13g2_inv_1
 xparkn out parkb vtune vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xparkp out park vtune vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* auto-zero, out to mirror
-* resizing either device moves the calibration residue, and at ss_cold a 0.8u pmos already flips a decision
-xazn out az mirror vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u          $ settles out to mirror within one cycle at ss_cold
-xazp out azb mirror vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u         $ equal width, its charge cancels the nmos charge on out
+* auto-zero, out to the calibration level
+xazn out az cref vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xazp out azb cref vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * vtune reset
 xrst vtune rst vss vss sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

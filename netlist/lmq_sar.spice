@@ -20,6 +20,8 @@ asar [clk_logic en_logic cmp_logic]
 + half_logic cal_logic rst_logic park_logic az_logic done_logic] lmq_sar_logic
 
 * logic to analog
+* d_cosim drives 0 until the logic first runs, so trim5, cal, rst, park and az
+* arrive inverted and leave through inverters, and idle high from t = 0
 abridge_out [trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_logic
 + half_logic cal_logic rst_logic park_logic az_logic done_logic]
 + [%vd(trim5_level vss) %vd(trim4_level vss) %vd(trim3_level vss) %vd(trim2_level vss)
@@ -28,18 +30,18 @@ abridge_out [trim5_logic trim4_logic trim3_logic trim2_logic trim1_logic trim0_l
 .model sar_level dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd}
 + input_load=1f t_rise=30p t_fall=30p
 
-* output buffers
-xbuf_trim5 trim5 trim5_level vdd vss sg13g2_buf_1
+* output cells, inverting where the logic leaves an idle-high line inverted
+xinv_trim5 trim5 trim5_level vdd vss sg13g2_inv_1
 xbuf_trim4 trim4 trim4_level vdd vss sg13g2_buf_1
 xbuf_trim3 trim3 trim3_level vdd vss sg13g2_buf_1
 xbuf_trim2 trim2 trim2_level vdd vss sg13g2_buf_1
 xbuf_trim1 trim1 trim1_level vdd vss sg13g2_buf_1
 xbuf_trim0 trim0 trim0_level vdd vss sg13g2_buf_1
 xbuf_half half half_level vdd vss sg13g2_buf_1
-xbuf_cal cal cal_level vdd vss sg13g2_buf_1
-xbuf_rst rst rst_level vdd vss sg13g2_buf_1
-xbuf_park park park_level vdd vss sg13g2_buf_1
-xbuf_az az az_level vdd vss sg13g2_buf_1
+xinv_cal cal cal_level vdd vss sg13g2_inv_1
+xinv_rst rst rst_level vdd vss sg13g2_inv_1
+xinv_park park park_level vdd vss sg13g2_inv_1
+xinv_az az az_level vdd vss sg13g2_inv_1
 xbuf_done done done_level vdd vss sg13g2_buf_1
 
 .ends lmq_sar

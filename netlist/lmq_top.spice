@@ -4,9 +4,11 @@ xdac trim5 trim4 trim3 trim2 trim1 trim0 half load_p load_n nb_dac vdd vss lmq_d
 xota det_p det_n ota_out ota_mirror vtune rst park az nb_ota vdd vss lmq_ota
 xbias ibias nb_cml nb_det nb_dac nb_ota vdd vss lmq_bias
 
-* comparator fires on the falling clock edge, mid-cycle of the sar
-xclkinv clk_cmp clk vdd vss sg13g2_inv_2
-xcmp ota_out ota_mirror clk_cmp cmp cmp_n vdd vss lmq_cmp
+* comparator fires on the rising clock edge that ends each integration
+xclkbuf clk_cmp clk vdd vss sg13g2_buf_2
+xcmp ota_out ota_mirror clk_cmp az nb_ota cmp cmp_n vdd vss lmq_cmp
 
-xsar clk en cmp trim5 trim4 trim3 trim2 trim1 trim0 half cal rst park az done vdd vss lmq_sar
+* az rises on that same edge; the delay cell holds both inputs until the comparator has decided
+xazdly az az_early vdd vss sg13g2_dlygate4sd3_1
+xsar clk en cmp trim5 trim4 trim3 trim2 trim1 trim0 half cal rst park az_early done vdd vss lmq_sar
 .ends

@@ -89,8 +89,8 @@ def synthetic_lock(time, i_amplitude=0.2, q_amplitude=None):
 
 
 def test_lock_figures_known_waveform():
-    time = uniform_time(400e-9, 5e-12)
-    figures = iq_figures.lock_figures(time, synthetic_lock(time), FIN, VDD, 40)
+    time = uniform_time(410e-9, 5e-12)
+    figures = iq_figures.lock_figures(time, synthetic_lock(time), FIN, VDD)
     assert figures["imbalance_db"] == pytest.approx(0.2, abs=0.01)
     assert figures["phase_error_deg"] == pytest.approx(1.5, abs=0.03)
     expected_settle = 100e-9 + 30e-9 * math.log(5.8 / 0.1) - 10e-9
@@ -104,9 +104,9 @@ def test_lock_figures_known_waveform():
 
 @pytest.mark.parametrize("i_amplitude, q_amplitude, smaller", [(0.2, 0.15, "i"), (0.15, 0.2, "i")])
 def test_swing_is_the_smaller_of_i_and_q(i_amplitude, q_amplitude, smaller):
-    time = uniform_time(400e-9, 5e-12)
+    time = uniform_time(410e-9, 5e-12)
     waves = synthetic_lock(time, i_amplitude, q_amplitude)
-    figures = iq_figures.lock_figures(time, waves, FIN, VDD, 40)
+    figures = iq_figures.lock_figures(time, waves, FIN, VDD)
     i_pp = 2e3 * i_amplitude
     q_pp = 2e3 * q_amplitude * 10 ** (0.2 / 20)
     assert figures["swing_mvpp"] == pytest.approx(min(i_pp, q_pp), rel=0.01)
@@ -120,7 +120,7 @@ def write_table(path, time, waves):
 
 
 def test_main_prints_figures(tmp_path, capsys):
-    time = uniform_time(400e-9, 5e-12)
+    time = uniform_time(410e-9, 5e-12)
     write_table(tmp_path / "lock.dat", time, synthetic_lock(time))
     assert iq_figures.main([str(tmp_path / "lock.dat"), "--fin", str(FIN), "--vdd", str(VDD)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
@@ -145,14 +145,72 @@ def test_main_wrong_columns_fails(tmp_path):
 
 def test_main_without_frequency_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_FIN", raising=False)
-    time = uniform_time(400e-9, 5e-12)
+    time = uniform_time(410e-9, 5e-12)
     write_table(tmp_path / "lock.dat", time, synthetic_lock(time))
     assert iq_figures.main([str(tmp_path / "lock.dat"), "--vdd", "1.2"]) == 1
 
 
 def test_never_released_fails():
-    time = uniform_time(400e-9, 5e-12)
+    time = uniform_time(410e-9, 5e-12)
     waves = synthetic_lock(time)
     waves["rst"] = np.full_like(time, VDD)
     with pytest.raises(iq_figures.MeasureError):
-        iq_figures.lock_figures(time, waves, FIN, VDD, 40)
+        iq_figures.lock_figures(time, waves, FIN, VDD)
+
+
+def test_done_never_rising_gives_done_ns_alone():
+    time = uniform_time(410e-9, 5e-12)
+    waves = synthetic_lock(time)
+    waves["done"] = np.zeros_like(time)
+    figures = iq_figures.lock_figures(time, waves, FIN, VDD)
+    assert list(figures) == ["done_ns"]
+    assert math.isnan(figures["done_ns"])
+
+
+def test_done_never_rising_prints_no_lock_figure(tmp_path, capsys):
+    time = uniform_time(410e-9, 5e-12)
+    waves = synthetic_lock(time)
+    waves["done"] = np.zeros_like(time)
+    write_table(tmp_path / "lock.dat", time, waves)
+    assert iq_figures.main([str(tmp_path / "lock.dat"), "--fin", str(FIN), "--vdd", str(VDD)]) == 0
+    assert capsys.readouterr().out.strip() == "done_ns = nan"
+
+
+def test_window_shorter_than_100_ns_fails():
+    time = uniform_time(380e-9, 5e-12)
+    with pytest.raises(iq_figures.MeasureError):
+        iq_figures.lock_figures(time, synthetic_lock(time), FIN, VDD)
+
+
+def test_done_before_release_fails():
+    time = uniform_time(410e-9, 5e-12)
+    waves = synthetic_lock(time)
+    waves["done"] = np.where(time > 50e-9, VDD, 0.0)
+    with pytest.raises(iq_figures.MeasureError):
+        iq_figures.lock_figures(time, waves, FIN, VDD)
+
+
+def test_final_window_still_ringing_shows_drift():
+    """A 0.3 dB ring decaying with 40 ns: the window's halves disagree and settling is late."""
+    time = uniform_time(420e-9, 5e-12)
+    waves = synthetic_lock(time)
+    ring = 0.3 * np.exp(-(time - 300e-9) / 40e-9) * (time > 300e-9)
+    q_diff = (waves["q_p"] - waves["q_n"]) * 10 ** (ring / 20)
+    waves["q_p"], waves["q_n"] = 0.8 + q_diff / 2, 0.8 - q_diff / 2
+    figures = iq_figures.lock_figures(time, waves, FIN, VDD)
+    assert figures["window_drift_db"] < -0.05
+    assert figures["t_settle_ns"] > 290.0
+
+
+@pytest.mark.parametrize("start_mv, dip_mv", [(7.0, -12.0), (-7.0, -15.0)])
+def test_vtune_start_and_lowest_excursion(start_mv, dip_mv):
+    """Known non-zero values, so a factor of 2 or a flipped sign is caught."""
+    time = uniform_time(410e-9, 5e-12)
+    waves = synthetic_lock(time)
+    vtune = np.where(time < 100e-9, 1e-3 * start_mv, 1e-3 * start_mv + (time - 100e-9) * 5e6)
+    dip = (time > 150e-9) & (time < 151e-9)
+    vtune[dip] = 1e-3 * dip_mv
+    waves["vtune"] = vtune
+    figures = iq_figures.lock_figures(time, waves, FIN, VDD)
+    assert figures["vtune_start_mv"] == pytest.approx(start_mv, abs=0.2)
+    assert figures["vtune_min_mv"] == pytest.approx(min(dip_mv, start_mv), abs=0.01)
