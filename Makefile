@@ -4,10 +4,11 @@ FIN     ?= 4e9
 TEMP    ?=
 PYTHON  ?= python3
 SIGNOFF ?= signoff
+KLAYOUT ?= klayout
 
 temp_at = $(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: all sim cal test unit signoff clean
+.PHONY: all sim cal layout test unit signoff clean
 
 all: sar
 
@@ -21,6 +22,10 @@ sim: sar
 cal: sar
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER)$(temp_at) --samples 0 \
 	  | tr ',' '\n' | grep -E "trim_code|residual_db|offset_before_db|sign-off"
+
+# filter and buffer cells so far, into build/layout
+layout:
+	$(KLAYOUT) -b -r layout/lmq_core.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
