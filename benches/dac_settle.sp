@@ -70,6 +70,5 @@ echo "quarter_mv = $&quarter_mv"
 echo "dac_settle_up_ns = $&dac_settle_up_ns"
 echo "dac_settle_down_ns = $&dac_settle_down_ns"
 echo "dac_settle_ns = $&dac_settle_ns"
-wrdata dac_settle.dat diff
 .endc
 .end

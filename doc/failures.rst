@@ -175,3 +175,29 @@ overshot by 40 % with 1 pF on its sense node, a second low pole. Without that ca
 half the feedback mirror it overshoots by at most 6.5 %. Its output common mode still falls by
 about 50 mV at 600 mVpp and varies with mismatch (sigma 63 mV), because the loop's gain is held
 low for margin.
+
+Detector path pole and trim settling
+------------------------------------
+
+The loop bench at tt, 4 GHz gave 30 degrees of margin, with T already at −128.5 degrees at
+10 MHz. The detector's two 50 kohm output sections sat in front of the OTA's input capacitance
+(25 to 37 fF a side), which put the det_p and det_n pole at 19.9 MHz (``det_path``: 36 degrees of
+path lag at 10 MHz). The same pole, with the OTA's tail and az steps coupling onto the detector
+output, made a trim step settle in 20 to 40 ns, so a one-cycle trial read unsettled values. The
+cascodes are now 16u/0.5u, the output filter is 150 fF across the cascode drains and two sections
+of 15 kohm and 15 fF, and the OTA's input pair is 10u/0.26u. The loop bench then gave 61.5 degrees
+at tt, 4 GHz and 40.3 degrees at ff_cold, 2 GHz, and ``dac_settle`` 9 to 22 ns against 4. A
+single 10 kohm, 10 fF section settled in 7.7 ns but left 23 mV of ripple.
+
+Detector common mode at a change of cal
+---------------------------------------
+
+The lock bench at tt, 4 GHz never released the loop: every pre-check read "Q not larger" and the
+calibration restarted. In a run that saved the detector's outputs, their common mode fell from
+0.63 V to 0.23 V when cal cleared and took about 30 ns to recover, and rose to 1.08 V when cal was
+set again. The squarer inputs switched between the buffer outputs (about VDD − 0.2 V) and sum
+nodes biased at vss, and the 0.9 V step reached the squarer gates through their coupling
+capacitors. The sum nodes and the floating plates of the summing capacitors now rest at the
+buffers' own common mode, taken through 25 kohm from the four outputs and decoupled by 1 pF, and
+their switches are PMOS. After the change the common mode stays within 0.61 to 0.64 V through the
+pre-check, det_p − det_n reaches +136 mV within 6 ns, and the loop is released.

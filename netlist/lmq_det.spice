@@ -9,32 +9,41 @@ xsnin in cal xin vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=
 xsnqp qp cal xqp vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=13.4u
 xsnqn qn cal xqn vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=13.4u
 
+* buffer common mode, the rest level of every node that the squarer inputs switch to
+* with the sum nodes at vss the squarer inputs stepped by about 0.9 v at each change of cal,
+* which collapsed the detector's common mode for some 30 ns
+xrcip ip vcmb vss rppd w=0.5u l=48u b=3                                                         $ about 25k, a 1 % load on the buffer's 310 ohm
+xrcin in vcmb vss rppd w=0.5u l=48u b=3
+xrcqp qp vcmb vss rppd w=0.5u l=48u b=3
+xrcqn qn vcmb vss rppd w=0.5u l=48u b=3
+xccmb vcmb vss cap_cmim w=26u l=26u                                                             $ 1 pf, ac ground for the sum nodes
+
 * summing caps, each behind a switch that is open in normal mode
 * the floating plate then hangs on the switch junction alone, so the buffer sees only a few ff
 xcsip ip nsip cap_cmim w=6.3u l=6.3u                                                             $ 60 ff, near the load of two squarer inputs
 xcsqp qp nsqp cap_cmim w=6.3u l=6.3u
 xcsin in nsin cap_cmim w=6.3u l=6.3u
 xcsqn qn nsqn cap_cmim w=6.3u l=6.3u
-xrbip nsip vss vss rppd w=0.5u l=24u b=3
-xrbqp nsqp vss vss rppd w=0.5u l=24u b=3
-xrbin nsin vss vss rppd w=0.5u l=24u b=3
-xrbqn nsqn vss vss rppd w=0.5u l=24u b=3
-xssip nsip cal sum_p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xssqp nsqp cal sum_p vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xssin nsin cal sum_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xssqn nsqn cal sum_n vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrsp sum_p vss vss rppd w=0.5u l=24u b=3
-xrsn sum_n vss vss rppd w=0.5u l=24u b=3
+xrbip nsip vcmb vss rppd w=0.5u l=24u b=3
+xrbqp nsqp vcmb vss rppd w=0.5u l=24u b=3
+xrbin nsin vcmb vss rppd w=0.5u l=24u b=3
+xrbqn nsqn vcmb vss rppd w=0.5u l=24u b=3
+xssip nsip calb sum_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u   $ pmos, the nodes rest near vdd - 0.2 v
+xssqp nsqp calb sum_p vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xssin nsin calb sum_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xssqn nsqn calb sum_n vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrsp sum_p vcmb vss rppd w=0.5u l=24u b=3
+xrsn sum_n vcmb vss rppd w=0.5u l=24u b=3
 
-* sum nodes grounded in normal mode, so i cannot reach q through them
-xgsp sum_p calb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xgsn sum_n calb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* sum nodes held at the common mode in normal mode, so i cannot reach q through them
+xgsp sum_p cal vcmb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xgsn sum_n cal vcmb vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
-* calibration switches, nmos only because the sum nodes rest at vss, identical for both squarers
-xscip sum_p cal xip vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xscin sum_n cal xin vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xscqp sum_p cal xqp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xscqn sum_n cal xqn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* calibration switches, identical for both squarers
+xscip sum_p calb xip vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xscin sum_n calb xin vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xscqp sum_p calb xqp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xscqn sum_n calb xqn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * bias reference
 xmref pref nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u       $ one unit, 5 ua
