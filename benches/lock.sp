@@ -1,4 +1,4 @@
-lewmark-quad calibration and lock
+lewmark-quad calibration and lock, ending about 100 ns after done
 .include $ROOT/netlist/lmq_core.spice
 .include $ROOT/netlist/lmq_top.spice
 .include $ROOT/benches/macro_harness.inc
@@ -8,7 +8,7 @@ lewmark-quad calibration and lock
 .param tstep={0.05/fin}
 
 .options method=trap reltol=1e-3
-.tran {tstep} 590n 0 {tstep}
+.tran {tstep} 530n 0 {tstep}
 
 .control
 set num_threads=1
