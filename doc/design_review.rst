@@ -79,20 +79,22 @@ it is given.
      - done rises by a fixed count without lock, with no LO or an LO outside the band.
      - Lock check after the lock count at trim ± 4, retry, and a restart after 2 us.
      - Bench ``sar_smoke`` runs the sequence through the co-simulated logic at every corner.
-       The cases with no LO, an LO at 1.5 or 7 GHz and en pulsed low are pending with the SAR's
-       self-checking bench.
+       Bench ``nolo`` enables the whole macro with the LO at 0 V at tt: done never rises, two
+       calibrations restart and vtune stays within 2 uV of 0 V (rows ``nolo_done``,
+       ``nolo_restarts``, ``nolo_vtune``, met). The LO at 1.5 or 7 GHz and en pulsed low are
+       pending with the SAR's self-checking bench.
    * - R10
      - moderate
      - The loop bench cannot be an .ac deck, and the CPU count left out the loop and cal runs.
-     - Loop bench is the lock deck with a charge step onto Cint; margin from the recovery.
+     - Loop bench without the logic, with tones of current injected onto Cint (see F7).
      - Bench ``loop``. CPU time of one lock run and of the whole sign-off run in the README.
    * - S1
      - serious
      - With no LO at enable, the lock check passes and done rises.
      - Before release, with cal cleared and vtune held at 0 V, the logic compares once at
        trim − 4 and releases only if Q still reads larger.
-     - Built into the SAR (state ``PRECHECK``). Bench ``sar_smoke`` shows the check. The run
-       with no LO is pending with the SAR's self-checking bench.
+     - Built into the SAR (the pre-check). Bench ``sar_smoke`` shows the check, and bench
+       ``nolo`` the run with no LO (see R9).
    * - S2
      - moderate
      - The lock check at trim ± 4 runs off the DAC's range for codes 60 to 63 and 0 to 3.
@@ -136,17 +138,18 @@ the row is run and printed and stands in the pending list with its best figure.
      - Untrimmed detector offset beyond the trim: 15 of 30 mismatch samples never release.
      - Upper quads at four times the area, strong-inversion loads, a DAC whose codes 4 to 59
        span ten sigma plus twice the mean.
-     - ``det_gain`` over 30 samples (row ``det_offset_sigma``), ``dac_step`` (``dac_span``),
-       cal with 10 samples a corner (``detector_offset``). Sigma stays near 1.2 dB, so the step
-       is 0.14 to 1.2 dB: open, chopping is the next step.
+     - ``det_gain`` over 30 samples (row ``det_offset_sigma``: 1.10 dB), ``dac_step``
+       (``dac_span``: met), cal with 10 samples a corner (``detector_offset``: 15 of 40 within
+       0.1 dB, a step of 0.15 to 0.72 dB). All 30 lock samples now release. Open, chopping is the
+       next step.
    * - F3
      - serious
      - Detector sensitivity falls 5.5 times across the band, 7.7 mV/dB at ss_hot, 6 GHz.
      - Filter capacitance halved and rppd doubled; buffers with RC source degeneration in the
        first stage.
      - ``cml_gain`` (``cml_flatness``, ``cml_swing``) and ``det_gain`` (``det_sensitivity``) at
-       every corner and LO. Flatness 1.15 to 1.53; sensitivity still 5.6 mV/dB at ss_hot, 6 GHz:
-       open.
+       every corner and LO. Flatness 1.15 to 1.525; sensitivity 4.5 mV/dB at ss_hot, 6 GHz and
+       below 30 in 12 of 24 points: open.
    * - F4
      - serious
      - Tuning range: 6.17 GHz at VDD − 0.15 V at ss_cold.
@@ -159,15 +162,17 @@ the row is run and printed and stands in the pending list with its best figure.
      - OTA without a 40 dB window near VDD; finite-gain residual 0.16 to 0.7 dB.
      - Calibration level held by az near the middle of the lock range (a replica of the tuning
        NMOS), slew boost on the tail.
-     - ``ota_gain`` (``ota_residual``: 0.022 to 0.032 dB at 30 mV/dB, met; ``ota_gain`` and
-       ``ota_top``: open).
+     - ``ota_gain`` (``ota_residual``: 0.023 to 0.037 dB at 30 mV/dB, met; ``ota_gain``,
+       ``ota_top`` and ``ota_range``: open).
    * - F6
      - serious
      - Lock rows pass while done never rises.
      - The lock script prints done_ns alone when done never rises, and takes every figure from a
        window of at least 100 ns after done. The lock-check margin is a parameter of the logic.
-     - Lock bench at every corner and LO (row ``lock_done``); unit tests of the lock script
-       with a run in which done never rises and with a window shorter than 100 ns.
+     - Lock bench at every corner and LO (row ``lock_done``): done rises at 413 ns in 9 of 12
+       runs and never at ss_cold 6 GHz and ss_hot 4 and 6 GHz, where those runs print no lock
+       figure. Unit tests of the lock script with a run in which done never rises and with a
+       window shorter than 100 ns.
    * - F7
      - serious
      - The loop bench probes a loop still ringing from the lock check.
@@ -175,29 +180,31 @@ the row is run and printed and stands in the pending list with its best figure.
        current onto vtune give T = Z_open/Z_closed − 1 at each tone, with the OTA parked for
        Z_open. The script refuses a window that starts less than five loop time constants after
        lock or in which vtune drifts by more than 1 mV.
-     - Loop bench at every corner and LO (``loop_phase_margin``, ``loop_unity_gain``); unit tests
-       with three-pole loops of known margin, a step in the baseline and a window too soon after
-       lock.
+     - Loop bench at every corner and LO (``loop_phase_margin``: 33.6 to 68.5 degrees in 8 of 12
+       runs, no value in 4, open; ``loop_unity_gain``); unit tests with three-pole loops of known
+       margin, a step in the baseline and a window too soon after lock. The check against a
+       margin computed from S, the tuning slope and gm/Cint is not built.
    * - F8
      - serious
      - Settling 528 to 555 ns: release 213 ns after en, and the lock check's release kicks
        vtune.
      - One cycle a bit, release 133 ns after en, trim restored a cycle before unparking.
-     - ``sar_smoke`` (``sar_release``); lock bench ``t_settle_ns`` at every corner
-       (``settling_time``).
+     - ``sar_smoke`` (``sar_release``: 133 ns, met); lock bench ``t_settle_ns`` at 4 GHz
+       (``settling_time``: 422 to 441 ns at tt and ss_cold, 517 at ff_cold, none at ss_hot, open).
    * - F9
      - moderate
      - The cal node sits about 15 dB below the lock level.
      - Summing capacitors of 60 fF behind switches that are open in normal mode.
-     - ``det_cal`` (``det_cal_level``): 5.1 to 9.1 dB below the lock level, 2.1 to 6.1 dB below
-       the ideal equal sum, open. Lock bench over 30 samples (``imbalance_mismatch``).
+     - ``det_cal`` (``det_cal_level``): 6.7 to 8.2 dB below the ideal equal sum, which itself
+       lies 3.01 dB below the lock level, open. Lock bench over 30 samples
+       (``imbalance_mismatch``: 29 of 30 within 0.5 dB, one at 0.645 dB, open).
    * - F10
      - moderate
      - Comparator kickback of −20 mV on the parked output; 3-sigma offset 0.08 dB.
      - Capacitive coupling reset by az, always-on tail, grounded-gate cascodes on the pair's
        drains, 8u/0.26u pair.
-     - ``cmp_offset`` with 10 samples a corner (``cmp_offset_referred``): 0.078 dB at 3 sigma at
-       tt and ss_cold, open after three sizings.
+     - ``cmp_offset`` with 10 samples a corner (``cmp_offset_referred``): 3 sigma bands up to
+       0.114 dB (ss_hot), open after three sizings.
    * - F11
      - moderate
      - The co-simulated outputs are 0 until the first clock edge, so vtune starts at 0.16 V.
@@ -209,7 +216,7 @@ the row is run and printed and stands in the pending list with its best figure.
      - moderate
      - The whole sign-off run took 75 minutes on 8 cores.
      - Trapezoidal integration at reltol=1e-3, shorter loop, cal and lock decks.
-     - Whole run timed and recorded in the README.
+     - Whole ``.ci/run`` timed at 36.5 minutes on 8 cores, recorded in the README.
    * - F13
      - moderate
      - The detector's common-mode loop has no stability figure; det_cal has no row.
@@ -239,11 +246,14 @@ Review of the revised plan
      - serious
      - Release at 160 ns did not add up, and a weak-inversion OTA slews 0.8 V in 100 to 380 ns.
      - One cycle a bit (release 133 ns after en); a slew boost on the OTA's tail.
-     - ``ota_gain`` (``ota_slew``: 19.9 to 44.3 ns, met); ``sar_release``.
+     - ``ota_gain`` (``ota_slew``: 21.9 to 51.5 ns, met); ``sar_release``. At the lowest
+       sensitivities the detector output stays under the boost's threshold, and the lock runs at
+       ss_cold 6 GHz and ss_hot 4 and 6 GHz ramp at 2 to 2.5 mV/ns (open).
    * - P3
      - serious
      - Four times the upper-quad area leaves the offset sigma near 1.06 dB.
-     - Sigma measured over 30 samples before the DAC was sized: 1.23 dB, so chopping is needed.
+     - Sigma measured over 30 samples before the DAC was sized: 1.23 dB on the detector bench
+       then, 1.10 dB in the whole run, so chopping is needed.
      - ``det_offset_sigma``, open; chopping is not built.
    * - P4
      - moderate
@@ -260,4 +270,4 @@ Review of the revised plan
      - A lock count of twice the settling makes the lock deck about 810 ns.
      - Lock count a parameter set from the measured settling; the deck ends 100 ns after the
        latest done.
-     - Whole run timed and recorded in the README.
+     - Whole ``.ci/run`` timed at 36.5 minutes on 8 cores.

@@ -201,3 +201,38 @@ capacitors. The sum nodes and the floating plates of the summing capacitors now 
 buffers' own common mode, taken through 25 kohm from the four outputs and decoupled by 1 pF, and
 their switches are PMOS. After the change the common mode stays within 0.61 to 0.64 V through the
 pre-check, det_p − det_n reaches +136 mV within 6 ns, and the loop is released.
+
+Double-tail comparator
+----------------------
+
+A clocked tail kicked the inputs: the pair's channel charge, formed at the clock edge, moved the
+high-impedance OTA output more than the mirror node. The tail now stays on through reset. The
+latch then decided on its own mismatch, because its NMOS overpowered the pull-ups before the
+input stage had built a difference, and the set-reset latch loaded the two latch nodes
+differently after each decision, a hysteresis. The pull-ups are four times the latch NMOS and
+inverters stand in front of the set-reset latch. The pair's gate-drain capacitance biased every
+decision toward 1 by more than 4 mV, because the out side is high impedance and the mirror side
+is not; grounded-gate PMOS cascodes on the pair's drains removed it. A lone NMOS reset switch at
+the 0.46 V bias took about 20 ns to reset the gates at ss_cold; the switches are 2u
+transmission gates.
+
+The offset referred to the detector output misses 0.02 dB by about four times (``cmp_offset``
+with 10 samples a corner). Three latch sizings were run at ss_cold: latch NMOS 1u/0.13u (the
+latch gave about 3 mV of the pair-referred sigma), 2u/0.52u with 8u/0.26u pull-ups (the latch
+never decided, not analysed further, and reverted), and 2u/0.26u (kept, 0.078 dB at 3 sigma).
+The 8u/0.26u pair now dominates with about 2.3 mV of sigma over a pair gain of 8.8. A larger pair
+adds gate capacitance to the OTA's output, and the referred offset scales as
+(C_out + C_gate)/√C_gate, so sizing alone gives at most about 1.5 times. Offset storage or more
+integration gain is needed.
+
+SAR outputs before the first clock edge
+---------------------------------------
+
+With the idle-high outputs crossing through inverters, the first 5 ns still read park and rst
+low, because the flip-flops have no value before their first edge. The outputs are now forced to
+their idle values whenever en or its synchroniser is low. The comparator fires on the rising
+edge that ends an integration, the same edge on which az rises, so a kit delay cell
+(sg13g2_dlygate4sd3_1, about 0.4 to 0.7 ns) delays az to hold both inputs until the decision. In
+the cycle after a trial, the bit under decision follows the comparator while the clock is high,
+so the next trial's trim settles during its own az half; this path from cmp to trim needs a
+timing constraint in the flow.
