@@ -76,21 +76,22 @@ ss_cold misread (``cmp_chain`` on the first cut read 0 for both signs there). Th
 latch has a PMOS input stage integrating onto two reset nodes and a latch whose NMOS start with
 the full supply on their gates. Its inputs are coupled through cap_cmim capacitors that az resets
 to a bias of its own, so the OTA's output level does not set its common mode. It decides a
-quarter step through the OTA at every corner, in 641 and 525 ps at ss_cold (``cmp_chain``).
+quarter step through the OTA at every corner, in 644 and 527 ps at ss_cold (``cmp_chain`` in the
+whole run under Results).
 
 The OTA keeps the specification's five transistors (NMOS pair, NMOS tail, PMOS mirror) and adds
 three parts, each for one figure. NMOS cascodes with their bias give the gain for the finite-gain
 residual. A slew boost (a replica pair, a current comparison and a boost device on the tail, off
-at balance) takes vtune from 0 V to the 6 GHz lock point in 19.9 to 44.3 ns, against 60
-(``ota_slew``), where the bare pair on its 10 uA tail could not. A calibration level, a replica of
+at balance) takes vtune from 0 V to the 6 GHz lock point in 21.9 to 51.5 ns, against 60
+(``ota_slew`` in the whole run), where the bare pair on its 10 uA tail could not. A calibration level, a replica of
 the tuning NMOS whose source is lifted by an rppd, holds the OTA's output during az near the middle
-of the lock range, which brings the finite-gain residual to 0.022 to 0.032 dB at 30 mV/dB
-(``ota_residual``).
+of the lock range, which brings the finite-gain residual to 0.023 to 0.037 dB at 30 mV/dB
+(``ota_residual`` in the whole run).
 
 The filter's gate-bridge correction is a shunt NMOS on ip and on in whose gates follow vtune, a
 device the specification's filter does not name. Its channel capacitance tracks the bridge that
 the tuning NMOS forms across each I-branch resistor, which holds the open-loop phase split at
-balance within −0.25 to +0.15 degrees at every corner (``ppf``). The bridge's lag changes by about
+balance within −0.25 to +0.15 degrees at every corner (``ppf`` in the whole run). The bridge's lag changes by about
 2 degrees over the lock range, which a fixed capacitor offset cannot follow.
 
 ## Results
