@@ -163,7 +163,8 @@ The whole `.ci/run` took 36.5 minutes of wall time on this 8-core machine (2,191
 commit e65054f above), against 75 minutes for the first cut. In that run the lock run at ss_cold,
 6 GHz took 335 s from its deck to its waveforms (the times of its run folder's files), on one
 ngspice thread with eight runs on the eight cores, for 64,316 time points; the first cut's took
-about 580 s.
+about 580 s. A second whole `.ci/run` in a fresh clone of commit 76e6d49, with this pending
+list, ended SIGNOFF OPEN with exit status 0 in 1,956 s.
 
 ## Use
 
