@@ -13,6 +13,7 @@ temp_at = $(if $(TEMP), --at temp=$(TEMP))
 all: sar
 
 include mk/sar.mk
+include mk/flow.mk
 
 # one run at one corner, without the mismatch samples of the rows
 sim: sar

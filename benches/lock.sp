@@ -8,7 +8,7 @@ lewmark-quad calibration and lock, ending about 100 ns after done
 .param tstep={0.05/fin}
 
 .options method=trap reltol=1e-3
-.tran {tstep} 530n 0 {tstep}
+.tran {tstep} 560n 0 {tstep}
 
 .control
 set num_threads=1

@@ -31,7 +31,7 @@ meas tran t_en when v(en)=v(threshold) rise=1
 meas tran t_release when v(park)=v(threshold) fall=1
 let t_done = 0
 meas tran t_done when v(done)=v(threshold) rise=1
-let release_ok = t_release gt 145n and t_release lt 145.5n and t_done gt 425n and t_done lt 425.5n
+let release_ok = t_release gt 145n and t_release lt 145.5n and t_done gt 455n and t_done lt 455.5n
 let release_ns = (t_release - t_en) * 1e9
 let done_ns = (t_done - t_en) * 1e9
 set first_trim_text = "$&first_trim"
@@ -59,9 +59,9 @@ if first_trim ne 32 or first_flags ne 30
 end
 
 * cycle by cycle, flags are 32 half + 16 cal + 8 rst + 4 park + 2 az + done
-compose check_ns values 10 30 40 48 53 58 63 68 73 78 83 88 93 98 103 108 113 118 123 128 133 138 143 148 200 300 383 388 393 398 403 408 413 418 423 428 490 502 515
-compose check_trim values 32 32 32 32 32 16 16 24 24 28 28 26 26 25 25 25 25 21 21 21 21 21 21 25 25 25 25 29 29 29 29 21 21 25 25 25 25 32 32
-compose check_flags values 30 30 30 30 28 30 28 30 28 30 28 30 28 30 28 62 62 46 46 46 44 46 46 32 32 32 32 38 38 38 36 38 36 38 38 33 33 30 30
+compose check_ns values 10 30 40 48 53 58 63 68 73 78 83 88 93 98 103 108 113 118 123 128 133 138 143 148 200 300 383 388 393 398 403 408 413 418 423 428 453 458 490 502 515
+compose check_trim values 32 32 32 32 32 16 16 24 24 28 28 26 26 25 25 25 25 23 23 23 23 23 23 25 25 25 25 29 29 29 29 21 21 25 25 25 25 25 25 32 32
+compose check_flags values 30 30 30 30 28 30 28 30 28 30 28 30 28 30 28 62 62 46 46 46 44 46 46 32 32 32 32 38 38 38 36 38 36 38 38 32 32 33 33 30 30
 let index = 0
 while index lt length(check_ns)
   let when = check_ns[index] * 1n
@@ -76,7 +76,8 @@ while index lt length(check_ns)
   let index = index + 1
 end
 
-* park falls at the release edge of 145 ns and done rises at 425 ns, both once
+* park falls at the release edge of 145 ns and done rises at 455 ns, three cycles after the
+* lock check unparks, both once
 let release_ns = $release_text
 let done_ns = $done_text
 let release_ok = $release_ok_text

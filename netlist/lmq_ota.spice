@@ -16,14 +16,14 @@ xldp mirror mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=19.
 xldn out mirror vdd vdd sg13_lv_pmos w=16u l=1u ng=4 as=2.72p ad=2.72p ps=19.4u pd=19.4u
 
 * upward slew boost
-* a replica pair's inp side, copied onto a 4 ua sink, exceeds it only once inp leads by about
-* 0.1 v; the excess lands in the sense diode and the boost device adds 40 times it to the tail
+* a replica pair's inp side, copied onto a 3 ua sink, exceeds it only once inp leads by about
+* 30 mv; the excess lands in the sense diode and the boost device adds 40 times it to the tail
 xrtail rtail nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u         $ 5 ua
-xrinp rpd inp rtail vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u        $ strong inversion for a threshold near 0.1 v, small gate on the detector
-xrinn vdd inn rtail vss sg13_lv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xrinp rpd inp rtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u            $ strong inversion for a threshold near 30 mv, 1 um2 so its offset stays near 5 mv
+xrinn vdd inn rtail vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xrpd rpd rpd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrpc sense rpd vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xrsink sense nbias vss vss sg13_lv_nmos w=1.6u l=1u ng=1 as=0.54p ad=0.54p ps=3.88u pd=3.88u      $ 4 ua, holds sense near vss at balance
+xrsink sense nbias vss vss sg13_lv_nmos w=1.2u l=1u ng=1 as=0.41p ad=0.41p ps=3.08u pd=3.08u      $ 3 ua, holds sense near vss at balance
 xsense sense sense vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xboost tail sense vss vss sg13_lv_nmos w=40u l=1u ng=8 as=6.8p ad=6.8p ps=48u pd=48u
 

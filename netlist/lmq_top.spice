@@ -5,7 +5,10 @@ xota det_p det_n ota_out ota_mirror vtune rst park az nb_ota vdd vss lmq_ota
 xbias ibias nb_cml nb_det nb_dac nb_ota vdd vss lmq_bias
 
 * comparator fires on the rising clock edge that ends each integration
-xclkbuf clk_cmp clk vdd vss sg13g2_buf_2
+* its clock is gated off while the loop runs (park low), because each decision kicks ota_out and
+* so vtune, which left a 100 mhz ripple of 0.17 db pp on the imbalance after lock
+xclkgate clk_gated clk park vdd vss sg13g2_lgcp_1
+xclkbuf clk_cmp clk_gated vdd vss sg13g2_buf_2
 xcmp ota_out ota_mirror clk_cmp az nb_ota cmp cmp_n vdd vss lmq_cmp
 
 * az rises on that same edge; the delay cell holds both inputs until the comparator has decided

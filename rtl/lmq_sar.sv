@@ -19,10 +19,16 @@ module lmq_sar #(
   localparam int TIMER_WIDTH  = 11;
   localparam int SETTLE_LAST  = 1;
 
-  // cycles from run to the end of the first lock check
-  localparam int FIRST_CHECK_END = 2 + 6 + 1 + 2 + 1 + LOCK_CYCLES + 4;
+  // cycles between unparking after a passed lock check and done
+  localparam int RECOVER_CYCLES = 3;
 
-  localparam int PRECHECK_MARGIN = 4;
+  // cycles from run to the end of the first lock check
+  localparam int FIRST_CHECK_END = 2 + 6 + 1 + 2 + 1 + LOCK_CYCLES + 4 + RECOVER_CYCLES;
+
+  // Two steps are enough to refuse a missing LO, whose output sits within half a step of the
+  // trim point, and they leave the pre-check passing at ss_hot, 6 GHz, where Q leads I at zero
+  // vtune by only about three steps.
+  localparam int PRECHECK_MARGIN = 2;
 
   // a code whose lock check would leave 0 to 63 fails calibration
   localparam int CODE_LOW  = (MARGIN > 4) ? MARGIN : 4;
@@ -58,6 +64,7 @@ module lmq_sar #(
     CHECK_HIGH,
     CHECK_LOW,
     CHECK_RESTORE,
+    RECOVER,
     LOCKED
   } state_t;
 
@@ -274,12 +281,21 @@ module lmq_sar #(
           r.az_hold <= 1'b0;
           r.count   <= '0;
           if (r.high_result && !decision) begin
-            r.done  <= 1'b1;
-            r.state <= LOCKED;
+            r.state <= RECOVER;
           end else begin
             r.state <= LOCK;
           end
         end
+
+        // unparking shares the calibration level on the ota's output with vtune, so done
+        // waits until the loop has taken that kick back
+        RECOVER:
+          if (r.count == COUNT_WIDTH'(RECOVER_CYCLES - 1)) begin
+            r.done  <= 1'b1;
+            r.state <= LOCKED;
+          end else begin
+            r.count <= r.count + 1'b1;
+          end
 
         LOCKED: ;
 
