@@ -14,6 +14,8 @@ all: sar
 
 include mk/sar.mk
 include mk/flow.mk
+include mk/layout.mk
+include mk/model.mk
 
 # one run at one corner, without the mismatch samples of the rows
 sim: sar
@@ -24,14 +26,14 @@ cal: sar
 	$(SIGNOFF) sim $(CONFIG) cal --corner $(CORNER)$(temp_at) --samples 0 \
 	  | tr ',' '\n' | grep -E "trim_code|residual_db|offset_before_db|sign-off"
 
-# filter and buffer cells so far, into build/layout
+# the drawn core and its cells, into build/layout
 layout:
 	$(KLAYOUT) -b -r layout/lmq_core.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sar
+signoff: sar layout
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \

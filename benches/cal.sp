@@ -1,5 +1,4 @@
 lewmark-quad calibration, ending at the release of the loop
-.include $ROOT/netlist/lmq_core.spice
 .include $ROOT/netlist/lmq_top.spice
 .include $ROOT/benches/macro_harness.inc
 .param fin=4e9

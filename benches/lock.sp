@@ -1,5 +1,4 @@
 lewmark-quad calibration and lock, ending about 100 ns after done
-.include $ROOT/netlist/lmq_core.spice
 .include $ROOT/netlist/lmq_top.spice
 .include $ROOT/benches/macro_harness.inc
 .param fin=4e9

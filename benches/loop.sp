@@ -1,5 +1,4 @@
 lewmark-quad tuning loop, tones of current injected onto vtune
-.include $ROOT/netlist/lmq_core.spice
 .param fin=4e9
 .param tstep={0.05/fin}
 

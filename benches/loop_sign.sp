@@ -1,5 +1,4 @@
 loop sign at vtune held to 0 V, detector and parked OTA
-.include $ROOT/netlist/lmq_core.spice
 .param fin=4e9
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,4 @@
 lewmark-quad enable with no lo
-.include $ROOT/netlist/lmq_core.spice
 .include $ROOT/netlist/lmq_top.spice
 .include $ROOT/benches/macro_harness.inc
 .param fin=4e9

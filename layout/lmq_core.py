@@ -1,211 +1,42 @@
 import os
 import sys
 
-kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout")
-sys.path += [kit + "/python", kit + "/python/pycell4klayout-api/source/python"]
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import pya
-import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
+from sheet import TRACK, Sheet, below, bridge, fits, label, labels_of, mirrored, shifted
 
 OUT = "build/layout"
 
-LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
-    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
-    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
-    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
-}
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
-PAD = 0.8          # metal pad around a 2x2 via array
-TRACK = 1.4        # channel track pitch, also the least spacing of two risers
-RISER = 0.8
-
-
-class Sheet:
-    def __init__(self, layout, name):
-        self.layout = layout
-        self.cell = layout.create_cell(name)
-        self.frame = pya.DTrans()
-        self.taps = []
-        self.pcells = {}
-        self.row = "upper"
-
-    def layer(self, name):
-        return self.layout.layer(*LAYERS[name])
-
-    def box(self, name, x0, y0, x1, y1):
-        shape = pya.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-        self.cell.shapes(self.layer(name)).insert(shape.transformed(self.frame))
-
-    def pcell(self, kind, params, x, y):
-        key = (kind, tuple(sorted(params.items())))
-        if key not in self.pcells:
-            self.pcells[key] = self.layout.create_cell(kind, "SG13_dev", params)
-        device = self.pcells[key]
-        trans = self.frame * pya.DTrans(x, y)
-        self.cell.insert(pya.DCellInstArray(device.cell_index(), trans))
-        return device
-
-    def shapes_of(self, device, name):
-        index = self.layout.layer(*LAYERS[name])
-        boxes = [it.shape().dbox.transformed(it.dtrans()) for it in device.begin_shapes_rec(index)
-                 if not it.shape().is_text()]
-        return sorted(boxes, key=lambda b: (b.left, b.bottom))
-
-    def vias(self, name, x, y):
-        if name == "TopVia1":
-            self.box(name, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
-            return
-        for dx in (-0.205, 0.205):
-            for dy in (-0.205, 0.205):
-                self.box(name, x + dx - 0.095, y + dy - 0.095, x + dx + 0.095, y + dy + 0.095)
-
-    def stack(self, bottom, top, x, y):
-        low, high = sorted((METALS.index(bottom), METALS.index(top)))
-        for level in range(low, high + 1):
-            half = 0.82 if METALS[level] == "TopMetal1" else PAD / 2
-            self.box(METALS[level], x - half, y - half, x + half, y + half)
-        for level in range(low, high):
-            self.vias(VIAS[level], x, y)
-
-    def tap(self, net, x, y, layer):
-        self.stack(layer, "Metal3", x, y)
-        point = self.frame * pya.DPoint(x, y)
-        self.taps.append((net, point.x, point.y, self.row))
-
-    # devices, drawn in the local frame with the channel below
-
-    def nmos(self, nets, w, l, ng, x, y, s=None, d=None, g=None, strap=False):
-        drain, gate, source = nets
-        device = self.pcell("nmos", {"w": w, "l": l, "ng": ng}, x, y)
-        strips = [b.moved(x, y) for b in self.shapes_of(device, "Metal1")]
-        fingers = [b.moved(x, y) for b in self.shapes_of(device, "GatPoly")]
-        top = strips[0].top
-        left, right = strips[0].left, strips[-1].right
-        s = left - 0.8 if s is None else s
-        d = (left + right) / 2 if d is None else d
-        g = right + 0.8 if g is None else g
-
-        first, last = fingers[0].center().x, fingers[-1].center().x
-        self.box("GatPoly", first - 0.16, top + 0.1, last + 0.16, top + 0.6)
-        for finger in fingers:
-            cx = finger.center().x
-            self.box("Cont", cx - 0.08, top + 0.3, cx + 0.08, top + 0.46)
-        self.box("Metal1", min(first - 0.16, g - 0.4), top + 0.25, max(last + 0.16, g + 0.4), top + 1.05)
-        self.tap(gate, g, top + 0.65, "Metal1")
-
-        for strip in strips[0::2]:
-            self.box("Metal1", strip.left, y - 0.2, strip.right, strip.bottom)
-        self.box("Metal1", min(left, s - 0.4), y - 1.0, max(right, s + 0.4), y - 0.2)
-        if strap:
-            # the source bus doubles as the substrate tie, which keeps long units within LU.b
-            self.pcell("ptap1", {"w": f"{right - left:.2f}u", "l": "0.55u"}, left, y - 0.9)
+def pack(sheet, row, exits=()):
+    """Tracks for one channel, nets whose spans do not meet sharing one."""
+    spans = {}
+    for net, x, _, tap_row in sheet.taps:
+        if tap_row == row:
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    other = {net for net, _, _, tap_row in sheet.taps if tap_row != row}
+    linked = {}
+    for net, x in sheet.links:
+        linked.setdefault(net, []).append(x)
+    for net in spans:
+        if net in linked:
+            low, high = spans[net]
+            spans[net] = (min(low, *linked[net]), max(high, *linked[net]))
+        elif net in other:
+            spans[net] = (spans[net][0], float("inf"))
+        if (row, net) in exits:
+            spans[net] = (-float("inf"), spans[net][1]) if exits[row, net] == "left" else (spans[net][0], float("inf"))
+    slots = []
+    for net in sorted(spans, key=lambda n: spans[n][0]):
+        for slot in slots:
+            if spans[slot[-1]][1] + 2.0 < spans[net][0]:
+                slot.append(net)
+                break
         else:
-            self.tap(source, s, y - 0.6, "Metal1")
-
-        middle = (strips[0].bottom + top) / 2
-        rows = [middle - 0.205, middle + 0.205] if top - strips[0].bottom >= 1.2 else [middle]
-        for strip in strips[1::2]:
-            cx = strip.center().x
-            self.box("Metal1", cx - 0.105, strip.bottom, cx + 0.105, strip.top)
-            for cy in rows:
-                self.box("Via1", cx - 0.095, cy - 0.095, cx + 0.095, cy + 0.095)
-        odd = strips[1::2]
-        self.box("Metal2", min(odd[0].center().x - 0.2, d - 0.4), middle - 0.4,
-                 max(odd[-1].center().x + 0.2, d + 0.4), middle + 0.4)
-        self.tap(drain, d, middle, "Metal2")
-        return max(right, g + 0.4, s + 0.4) + 0.8
-
-    def rppd(self, nets, w, l, x, y):
-        device = self.pcell("rppd", {"w": w, "l": l}, x, y + 0.61)
-        pads = [p.moved(x, y + 0.61) for p in self.shapes_of(device, "Metal1")]
-        low, high = pads[0], pads[-1]
-        a = low.left - 0.6
-        b = high.right + 0.6
-        self.box("Metal1", min(low.left, a - 0.4), low.top, max(low.right, a + 0.4), low.top - 1.1)
-        self.tap(nets[0], a, low.top - 0.7, "Metal1")
-        self.box("Metal1", min(high.left, b - 0.4), high.bottom, max(high.right, b + 0.4), high.bottom + 1.1)
-        self.tap(nets[1], b, high.bottom + 0.7, "Metal1")
-        return max(high.right, b + 0.4, a + 0.4) + 0.8
-
-    def cmim(self, nets, w, l, x, y):
-        top_plate, bottom_plate = nets
-        lift = 4.0
-        device = self.pcell("cmim", {"w": w, "l": l}, x, y + lift)
-        plate = self.shapes_of(device, "Metal5")[0].moved(x, y + lift)
-        xb = plate.left + 1.0
-        xt = plate.right - 2.2
-        self.box("Metal5", xb - 0.4, plate.bottom - 1.6, xb + 0.4, plate.bottom)
-        self.tap(bottom_plate, xb, plate.bottom - 1.2, "Metal5")
-        # the pcell draws the top plate inside the mim on some sizes (9.75u, 28u), so the tab
-        # is run up to the drawn plate and not to the mim edge
-        cover = self.shapes_of(device, "TopMetal1")[0].moved(x, y + lift)
-        self.box("TopMetal1", xt - 0.82, y + 0.18, xt + 0.82, cover.bottom + 0.5)
-        self.tap(top_plate, xt, y + 1.0, "TopMetal1")
-        return plate.right + 1.0
-
-    def ptap(self, net, x, y):
-        device = self.pcell("ptap1", {"w": "1u", "l": "1u"}, x, y)
-        body = self.shapes_of(device, "Activ")[0].moved(x, y)
-        self.tap(net, body.center().x, body.center().y, "Metal1")
-        return body.right + 1.0
-
-    # channels
-
-    def route(self, channels, ports):
-        tracks = {}
-        for name, (y_top, order) in channels.items():
-            for i, net in enumerate(order):
-                tracks[name, net] = y_top - i * TRACK
-        risers = []
-        for net, x, y, row in self.taps:
-            yt = tracks[row, net]
-            risers.append((net, x, min(y, yt), max(y, yt), yt))
-        right = max(x for _, x, _, _, _ in risers) + 2.0
-        shared = [net for net in channels["upper"][1] if net in channels["lower"][1]]
-        for i, net in enumerate(shared):
-            y0, y1 = tracks["lower", net], tracks["upper", net]
-            risers.append((net, right + i * TRACK, y0, y1, y0))
-            risers.append((net, right + i * TRACK, y0, y1, y1))
-        for i, (net, x, y0, y1, _) in enumerate(risers):
-            for other, xo, yo0, yo1, _ in risers[i + 1:]:
-                if other != net and abs(x - xo) < TRACK - 0.01 and y0 < yo1 + 1.0 and yo0 < y1 + 1.0:
-                    raise RuntimeError(f"{self.cell.name}: risers of {net} and {other} clash near x = {x:.2f}")
-
-        saved, self.frame = self.frame, pya.DTrans()
-        for net, x, y0, y1, yt in risers:
-            self.box("Metal3", x - RISER / 2, y0 - RISER / 2, x + RISER / 2, y1 + RISER / 2)
-            self.stack("Metal2", "Metal3", x, yt)
-        labelled = set()
-        for (row, net), yt in tracks.items():
-            xs = [x for n, x, _, _, y in risers if n == net and y == yt]
-            if not xs:
-                raise RuntimeError(f"{self.cell.name}: net {net} has no tap in the {row} channel")
-            x0 = min(xs) - PAD / 2
-            self.box("Metal2", x0, yt - PAD / 2, max(xs) + PAD / 2, yt + PAD / 2)
-            if net in ports and net not in labelled:
-                labelled.add(net)
-                text = pya.DText(net, pya.DTrans(x0 + 0.4, yt))
-                self.cell.shapes(self.layout.layer(10, 25)).insert(text)
-        self.frame = saved
-        missing = set(ports) - labelled
-        if missing:
-            raise RuntimeError(f"{self.cell.name}: ports {sorted(missing)} have no track")
-
-
-def below(y):
-    return pya.DTrans(pya.DTrans.M0, pya.DVector(0, y))
-
-
-def mirrored(x):
-    return pya.DTrans(pya.DTrans.M90, pya.DVector(x, 0))
-
-
-def fits(cell, width, slot):
-    if width > slot:
-        raise RuntimeError(f"{cell}: a half of {width:.2f} um does not fit its {slot} um slot")
+            slots.append([net])
+    return [tuple(slot) for slot in slots]
 
 
 # filter
@@ -213,50 +44,53 @@ def fits(cell, width, slot):
 def draw_ppf(layout):
     sheet = Sheet(layout, "lmq_ppf")
     ports = ["lo_p", "lo_n", "ip", "in", "qp", "qn", "vtune", "vss"]
-    upper = ["vss", "lo_p", "ip", "gip", "qp", "gqp", "cm", "vtune", "gdum"]
-    lower = ["gdum", "vtune", "cm", "gqn", "qn", "gin", "in", "lo_n", "vss"]
+    # the outputs' tracks keep clear of lo and cm, whose coupling adds to the tuning nmos's bridge
+    upper = ["lo_p", "vss", ("ip", "qp"), ("gip", "gqp"), "cm", "vtune", "gdum"]
+    lower = ["lo_n", "gdum", "vtune", "cm", ("gqn", "gin"), "in", "qn", "vss"]
     gap = 2.0
+    axis = 4.0
 
-    def i_branch(x, lo, out, gate):
-        x = sheet.cmim((out, "cm"), "9.75u", "9.75u", x, 0.0) + gap
-        x = sheet.rppd((lo, out), "2u", "5.4u", x, 0.0) + gap
+    # both branches keep one order from the axis out, so each tuning nmos faces its mirror image
+    def i_branch(lo, out, gate):
+        x = sheet.rppd(("vtune", gate), "0.5u", "10.8u", 3.0, 0.0) + gap
         x = sheet.nmos((out, gate, lo), "46u", "0.13u", "10", x, 0.0) + gap
         x = sheet.ptap("vss", x, 0.0) + gap
-        x = sheet.rppd(("vtune", gate), "0.5u", "10.8u", x, 0.0) + gap
-        return sheet.nmos((out, "gdum", out), "23u", "0.13u", "4", x, 0.0)
+        x = sheet.rppd((lo, out), "2u", "5.4u", x, 0.0) + gap
+        x = sheet.cmim((out, "cm"), "9.75u", "9.75u", x, 0.0) + gap
+        x = sheet.nmos((out, "gdum", out), "23u", "0.13u", "4", x, 0.0) + gap
+        return sheet.ptap("vss", x, 0.0) + gap
 
-    def q_branch(x, lo, out, gate):
-        x = sheet.cmim((out, lo), "10u", "10u", x, 0.0) + gap
-        x = sheet.rppd((out, "cm"), "2u", "5.4u", x, 0.0) + gap
+    def q_branch(lo, out, gate):
+        x = sheet.rppd(("vtune", gate), "0.5u", "10.8u", 3.0, 0.0) + gap
         x = sheet.nmos((out, gate, "cm"), "46u", "0.13u", "10", x, 0.0) + gap
         x = sheet.ptap("vss", x, 0.0) + gap
-        return sheet.rppd(("vtune", gate), "0.5u", "10.8u", x, 0.0)
+        x = sheet.rppd((out, "cm"), "2u", "5.4u", x, 0.0) + gap
+        return sheet.cmim((out, lo), "10u", "10u", x, 0.0) + gap
 
-    # cross-quad: i+ and q+ above the channel, q- and i- below it, each pair mirrored on the axis
-    i_width, q_width = 42.0, 36.0
-    sheet.frame = pya.DTrans(-i_width, 0.0)
-    fits("lmq_ppf", i_branch(0.0, "lo_p", "ip", "gip"), i_width)
-    sheet.frame = mirrored(q_width)
-    fits("lmq_ppf", q_branch(0.0, "lo_p", "qp", "gqp"), q_width)
+    # cross-quad: i+ and q+ above the channels, q- and i- below, each pair mirrored on the axis
+    sheet.frame = mirrored(-axis)
+    x = i_branch("lo_p", "ip", "gip")
+    sheet.rppd(("vtune", "gdum"), "0.5u", "5.4u", x, 0.0)
+    sheet.frame = shifted(axis)
+    x = q_branch("lo_p", "qp", "gqp")
+    sheet.rppd(("lo_p", "cm"), "0.5u", "19u", x, 0.0)
 
     channel = -2.0
     split = channel - len(upper) * TRACK - 0.6
     bottom = split - (len(lower) - 1) * TRACK - 3.0
     sheet.row = "lower"
-    sheet.frame = below(bottom) * pya.DTrans(-q_width, 0.0)
-    q_branch(0.0, "lo_n", "qn", "gqn")
-    sheet.frame = below(bottom) * mirrored(i_width)
-    i_branch(0.0, "lo_n", "in", "gin")
-
-    # common mode and the shared dummy gate at the outer ends, the two lo taps point-symmetric
-    sheet.frame = below(bottom) * mirrored(-q_width - 2.0)
-    sheet.rppd(("lo_n", "cm"), "0.5u", "19u", 0.0, 0.0)
-    sheet.row = "upper"
-    sheet.frame = pya.DTrans(q_width + 2.0, 0.0)
-    x = sheet.rppd(("lo_p", "cm"), "0.5u", "19u", 0.0, 0.0) + gap
-    x = sheet.rppd(("vtune", "gdum"), "0.5u", "5.4u", x, 0.0) + gap
-    x = sheet.ptap("vss", x, 0.0) + gap
+    sheet.frame = below(bottom) * mirrored(-axis)
+    x = q_branch("lo_n", "qn", "gqn")
+    sheet.rppd(("lo_n", "cm"), "0.5u", "19u", x, 0.0)
+    sheet.frame = below(bottom) * shifted(axis)
+    x = i_branch("lo_n", "in", "gin")
     sheet.cmim(("vss", "cm"), "28u", "28u", x, 0.0)
+
+    # outputs and ground leave through the axis at the bottom edge
+    edge = sheet.cell.dbbox().bottom - 1.0
+    for net, x, row in (("ip", -2.8, "upper"), ("qp", 2.8, "upper"), ("in", -1.4, "lower"),
+                        ("qn", 1.4, "lower"), ("vss", -4.2, "upper"), ("vss", 4.2, "upper")):
+        sheet.edge(net, x, edge, row)
 
     sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ports)
     return sheet.cell
@@ -271,8 +105,9 @@ def draw_cml(layout):
     lower = ["t2", "s1n", "s1p", "vdd", "vbin", "vss", "rdb1", "rdb2", "nbias", "g1", "g2"]
     gap = 2.0
 
+    # the coupling mim keeps its bottom plate on the input, away from the gate
     def half(x, inp, gate, near, source, out):
-        x = sheet.cmim((inp, gate), "18u", "18u", x, 0.0) + gap
+        x = sheet.cmim((gate, inp), "18u", "18u", x, 0.0) + gap
         x = sheet.rppd((gate, "vbin"), "0.5u", "9.6u", x, 0.0) + gap
         x = sheet.rppd(("vdd", near), "3u", "2.9u", x, 0.0) + gap
         x = sheet.rppd(("vdd", out), "4u", "4.8u", x, 0.0) + gap
@@ -327,8 +162,263 @@ def draw_cml(layout):
     x = sheet.rppd(("nbias", "g2"), "0.5u", "19u", x, 0.0) + gap
     sheet.cmim(("g2", "vss"), "10u", "10u", x, 0.0)
 
-    sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ports)
+    exits = {("upper", net): "right" for net in ("vss", "inp", "inn", "vdd", "outp", "outn")}
+    exits["lower", "nbias"] = "right"
+    sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ports, exits)
     return sheet.cell
+
+
+# detector
+
+def dummy(sheet, x, w, l):
+    return sheet.nmos(("vss", "vss", "vss"), w, l, "1", x, 0.0) + 2.0
+
+
+def draw_squarers(layout):
+    sheet = Sheet(layout, "lmq_det_squarers")
+    ports = ["ip", "in", "qp", "qn", "cal", "det_p", "det_n", "load_p", "load_n", "vdd", "vss"]
+    gap = 2.0
+    axis = 6.0
+
+    # upper quad innermost in common centroid, a1 b2 a2 b1 b1 a2 b2 a1, one finger each
+    def squarer(side, plus, minus, inp, inn, tail):
+        gl_p, gl_n, gu_p, gu_n = (f"{level}_{side}{sign}" for level in ("gl", "gu") for sign in "pn")
+        a, b = f"s{side}a", f"s{side}b"
+        units = {"a1": (plus, gu_p, a), "b2": (plus, gu_n, b), "a2": (minus, gu_n, a), "b1": (minus, gu_p, b)}
+        x = sheet.ptap("vss", 4.0, 0.0) + gap
+        x = dummy(sheet, x, "4u", "0.26u")
+        for name in ("a1", "b2", "a2", "b1", "tie", "b1", "a2", "b2", "a1"):
+            if name == "tie":
+                x = sheet.ptap("vss", x, 0.0) + gap
+            else:
+                x = sheet.nmos(units[name], "4u", "0.26u", "1", x, 0.0) + gap
+        x = dummy(sheet, x, "4u", "0.26u")
+        x = sheet.ptap("vss", x, 0.0) + gap
+        x = dummy(sheet, x, "3u", "0.13u")
+        x = sheet.nmos((a, gl_p, tail), "3u", "0.13u", "1", x, 0.0) + gap
+        x = sheet.nmos((b, gl_n, tail), "3u", "0.13u", "1", x, 0.0) + gap
+        x = dummy(sheet, x, "3u", "0.13u")
+        x = sheet.rppd((tail, "vss"), "1u", "3.85u", x, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        # coupling mims with the bottom plate on the squarer input, away from the gates
+        x = sheet.cmim((gu_p, inp), "11.2u", "11.2u", x, 0.0) + gap
+        x = sheet.cmim((gu_n, inn), "11.2u", "11.2u", x, 0.0) + gap
+        x = sheet.cmim((gl_p, inp), "4.8u", "4.8u", x, 0.0) + gap
+        x = sheet.cmim((gl_n, inn), "4.8u", "4.8u", x, 0.0) + gap
+        x = sheet.rppd((gl_p, "vb_lo"), "0.5u", "12u", x, 0.0, bends=3) + gap
+        x = sheet.rppd((gl_n, "vb_lo"), "0.5u", "12u", x, 0.0, bends=3) + gap
+        x = sheet.rppd((gu_p, "vb_hi"), "0.5u", "12u", x, 0.0, bends=3) + gap
+        x = sheet.rppd((gu_n, "vb_hi"), "0.5u", "12u", x, 0.0, bends=3) + gap
+        return sheet.ptap("vss", x, 0.0) + gap
+
+    def switches(x, ip, in_, xp, xn):
+        x = sheet.pmos((ip, "cal", xp), "15u", "0.13u", "6", x, 0.0) + gap
+        x = sheet.pmos((in_, "cal", xn), "15u", "0.13u", "6", x, 0.0) + gap
+        x = sheet.pmos(("sum_p", "calb", xp), "4u", "0.13u", "1", x, 0.0) + gap
+        return sheet.pmos(("sum_n", "calb", xn), "4u", "0.13u", "1", x, 0.0) + gap
+
+    def outputs(load, cas, fil, det, inputs, sums, sum_node):
+        x = sheet.nmos((load, "vcas", cas), "16u", "0.5u", "4", 4.0, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        x = sheet.rppd((load, "cm"), "1u", "12u", x, 0.0, bends=3) + gap
+        x = sheet.pmos((load, "plref", "vdd"), "38u", "2u", "19", x, 0.0) + gap
+        x = sheet.pmos((load, "pcm", "vdd"), "4u", "1u", "1", x, 0.0) + gap
+        x = sheet.rppd((load, fil), "0.5u", "15.6u", x, 0.0) + gap
+        x = sheet.cmim((fil, "vss"), "3.2u", "3.2u", x, 0.0) + gap
+        x = sheet.rppd((fil, det), "0.5u", "15.6u", x, 0.0) + gap
+        x = sheet.cmim((det, "vss"), "3.2u", "3.2u", x, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        for net in inputs:
+            x = sheet.rppd((net, "vcmb"), "0.5u", "48u", x, 0.0, bends=3) + gap
+        # the summing mims keep their bottom plate on the buffer output, the switch side floats
+        for net, node in zip(inputs, sums):
+            x = sheet.cmim((node, net), "6.3u", "6.3u", x, 0.0) + gap
+        for node in sums:
+            x = sheet.rppd((node, "vcmb"), "0.5u", "24u", x, 0.0, bends=3) + gap
+        x = sheet.pmos((sums[0], "calb", "sum_p"), "4u", "0.13u", "1", x, 0.0) + gap
+        x = sheet.pmos((sums[1], "calb", "sum_n"), "4u", "0.13u", "1", x, 0.0) + gap
+        x = sheet.pmos((sum_node, "cal", "vcmb"), "4u", "0.13u", "1", x, 0.0) + gap
+        return sheet.rppd((sum_node, "vcmb"), "0.5u", "24u", x, 0.0, bends=3) + gap
+
+    # upper row: i squarer left of the axis, q squarer mirrored right
+    sheet.frame = mirrored(-axis)
+    switches(squarer("i", "casp", "casn", "xip", "xin", "ti"), "ip", "in", "xip", "xin")
+    sheet.frame = shifted(axis)
+    switches(squarer("q", "casn", "casp", "xqp", "xqn", "tq"), "qp", "qn", "xqp", "xqn")
+
+    def draw_lower(bottom):
+        sheet.row = "lower"
+        sheet.frame = below(bottom) * mirrored(-axis)
+        x = outputs("load_p", "casp", "fil_p", "det_p", ("ip", "in"), ("nsip", "nsin"), "sum_p")
+        x = sheet.ptap("vss", x, 0.0) + gap
+        sheet.cmim(("vcmb", "vss"), "26u", "26u", x, 0.0)
+        sheet.frame = below(bottom) * shifted(axis)
+        x = outputs("load_n", "casn", "fil_n", "det_n", ("qp", "qn"), ("nsqp", "nsqn"), "sum_n")
+        x = sheet.inverter(("calb", "cal", "vdd", "vss"), x, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        sheet.cmim(("casp", "casn"), "10u", "10u", x, 0.0)
+
+    # inputs and supplies come in through the axis at the top edge and run on to the lower channel
+    top = sheet.cell.dbbox().top + 1.0
+    for net, x in (("ip", -2.8), ("in", -1.4), ("qp", 2.8), ("qn", 1.4), ("vss", -4.2), ("vss", 4.2), ("vdd", 0.0)):
+        sheet.edge(net, x, top, "upper")
+        sheet.link(net, x)
+    sheet.link("casp", -7.0)
+    sheet.link("casn", 7.0)
+
+    # the channels' depth sets where the lower row goes, so its taps are found in a scratch cell first
+    exits = {("upper", "vb_lo"): "right", ("upper", "vb_hi"): "right", ("lower", "vcas"): "right",
+             ("lower", "plref"): "right", ("lower", "cm"): "right", ("lower", "pcm"): "right",
+             ("upper", "vdd"): "right", ("upper", "vss"): "right"}
+    cell, taps = sheet.cell, list(sheet.taps)
+    sheet.cell = layout.create_cell("lmq_det_scratch")
+    draw_lower(0.0)
+    upper, lower = pack(sheet, "upper", exits), pack(sheet, "lower", exits)
+    layout.delete_cell(sheet.cell.cell_index())
+    sheet.cell, sheet.taps = cell, taps
+
+    channel = -2.0
+    split = channel - len(upper) * TRACK - 0.6
+    draw_lower(split - (len(lower) - 1) * TRACK - 3.0)
+    sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ports + [net for _, net in exits], exits)
+    return sheet.cell
+
+
+def draw_references(layout):
+    sheet = Sheet(layout, "lmq_det_bias")
+    gap = 2.0
+
+    # gate levels of the squarers and cascodes, each a pmos copy into a replica
+    x = sheet.ptap("vss", 0.0, 0.0) + gap
+    x = sheet.nmos(("pref", "nbias", "vss"), "2u", "1u", "1", x, 0.0) + gap
+    x = sheet.pmos(("pref", "pref", "vdd"), "16u", "2u", "2", x, 0.0) + gap
+    for top, source, size, res, bends in (
+            ("vb_lo", "vtrep", ("1.5u", "0.13u", "1"), "7.7u", 0),
+            ("vb_hi", "vlrep", ("8u", "0.26u", "2"), "19.2u", 0),
+            ("vcas", "vcrep", ("4u", "0.5u", "1"), "6.2u", 3)):
+        x = sheet.pmos((top, "pref", "vdd"), "80u", "2u", "10", x, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        x = sheet.nmos((top, top, source), *size, x, 0.0) + gap
+        x = sheet.rppd((source, "vss"), "0.5u", res, x, 0.0, bends=bends) + gap
+        x = sheet.cmim((top, "vss"), "8u", "8u", x, 0.0) + gap
+
+    # load reference, common-mode reference and amplifier
+    def draw_lower(bottom):
+        sheet.row = "lower"
+        sheet.frame = below(bottom)
+        x = sheet.ptap("vss", 0.0, 0.0) + gap
+        x = sheet.nmos(("plref", "nbias", "vss"), "2u", "1u", "1", x, 0.0) + gap
+        x = sheet.pmos(("plref", "plref", "vdd"), "2u", "2u", "1", x, 0.0) + gap
+        x = sheet.pmos(("vref", "pref", "vdd"), "32u", "2u", "4", x, 0.0) + gap
+        x = sheet.rppd(("vdd", "vref"), "0.5u", "48u", x, 0.0, bends=3) + gap
+        x = sheet.rppd(("vref", "vss"), "0.5u", "35u", x, 0.0, bends=1) + gap
+        x = sheet.cmim(("vref", "vss"), "10u", "10u", x, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        x = sheet.nmos(("tc", "nbias", "vss"), "24u", "1u", "12", x, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        x = sheet.nmos(("pcs", "cm", "tc"), "8u", "0.5u", "2", x, 0.0) + gap
+        x = sheet.nmos(("pcm", "vref", "tc"), "8u", "0.5u", "2", x, 0.0) + gap
+        x = sheet.ptap("vss", x, 0.0) + gap
+        x = sheet.pmos(("pcm", "pcm", "vdd"), "8u", "1u", "2", x, 0.0) + gap
+        x = sheet.pmos(("pcs", "pcs", "vdd"), "8u", "1u", "2", x, 0.0) + gap
+        sheet.cmim(("cm", "vss"), "2u", "2u", x, 0.0)
+
+    exits = {("upper", net): "left" for net in ("vb_lo", "vb_hi", "vcas", "vdd", "vss")}
+    exits |= {("lower", net): "left" for net in ("plref", "cm", "pcm")}
+    cell, taps = sheet.cell, list(sheet.taps)
+    sheet.cell = layout.create_cell("lmq_det_scratch")
+    draw_lower(0.0)
+    upper, lower = pack(sheet, "upper", exits), pack(sheet, "lower", exits)
+    layout.delete_cell(sheet.cell.cell_index())
+    sheet.cell, sheet.taps = cell, taps
+
+    channel = -2.0
+    split = channel - len(upper) * TRACK - 0.6
+    draw_lower(split - (len(lower) - 1) * TRACK - 3.0)
+    sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ["nbias"] + [net for _, net in exits], exits)
+    return sheet.cell
+
+
+def draw_det(layout):
+    squarers, references = draw_squarers(layout), draw_references(layout)
+    sheet = Sheet(layout, "lmq_det")
+    sheet.place(squarers, 0.0, 0.0)
+    outer = squarers.dbbox().right
+    runs = ["vb_lo", "vb_hi", "vcas", "plref", "cm", "pcm", "vdd", "vss"]
+    width = (len(runs) + 2) * TRACK
+    near, far = labels_of(squarers, layout), labels_of(references, layout)
+    shift = outer + width - references.dbbox().left
+    lift = near["vss"][1] - far["vss"][1]
+    sheet.place(references, shift, lift)
+    jogs = [(net, near[net][1], far[net][1] + lift) for net in runs]
+    bridge(sheet, jogs, outer, outer + width)
+    for net in ("ip", "in", "qp", "qn", "cal", "det_p", "det_n", "load_p", "load_n", "vdd", "vss"):
+        label(sheet.cell, layout, net, *near[net])
+    label(sheet.cell, layout, "nbias", far["nbias"][0] + shift, far["nbias"][1] + lift)
+    return sheet.cell
+
+
+# core
+
+def draw_core(layout, ppf, cml, det):
+    core = Sheet(layout, "lmq_core")
+    axis = 7.0
+
+    # buffers mirrored on the i/q axis, filter above them, detector below
+    right = cml.dbbox().right
+    core.place(cml, -axis - right, 0.0)
+    core.frame = mirrored(axis + right)
+    core.place(cml, 0.0, 0.0)
+    core.frame = pya.DTrans()
+    buffer = {net: y for net, (_, y) in labels_of(cml, layout).items()}
+
+    ppf_edge = ppf.dbbox().bottom + 0.4
+    ppf_lift = cml.dbbox().top + 4.0 - ppf_edge
+    core.place(ppf, 0.0, ppf_lift)
+    squarers = layout.cell("lmq_det_squarers")
+    det_edge = squarers.dbbox().top - 0.4
+    det_lift = cml.dbbox().bottom - 4.0 - det_edge
+    core.place(det, 0.0, det_lift)
+    top, bottom = ppf_edge + ppf_lift, det_edge + det_lift
+
+    # the axis channel: filter outputs down to the buffer inputs, buffer outputs down to the detector
+    def column(x, y0, y1):
+        core.box("Metal3", x - 0.4, min(y0, y1) - 0.4, x + 0.4, max(y0, y1) + 0.4)
+
+    def line(x0, x1, y):
+        core.box("Metal2", x0, y - 0.4, x1, y + 0.4)
+
+    for sign in (-1, 1):
+        for x, into, out in ((2.8, "inp", "outp"), (1.4, "inn", "outn")):
+            column(sign * x, top, buffer[into])
+            line(sign * axis, sign * x, buffer[into])
+            core.stack("Metal2", "Metal3", sign * x, buffer[into])
+            column(sign * x, buffer[out], bottom)
+            line(sign * axis, sign * x, buffer[out])
+            core.stack("Metal2", "Metal3", sign * x, buffer[out])
+        column(sign * 4.2, top, bottom)
+        core.stack("Metal2", "Metal3", sign * 4.2, buffer["vss"])
+    column(0.0, buffer["vdd"], bottom)
+    core.stack("Metal2", "Metal3", 0.0, buffer["vdd"])
+    for net in ("vss", "vdd", "nbias"):
+        line(-axis, axis, buffer[net])
+
+    # ports
+    filter_labels = labels_of(ppf, layout)
+    for net in ("lo_p", "lo_n", "vtune"):
+        x, y = filter_labels[net]
+        label(core.cell, layout, net, x, y + ppf_lift)
+    middle = (buffer["outn"] + bottom) / 2
+    for net, x in (("i_p", -2.8), ("i_n", -1.4), ("q_p", 2.8), ("q_n", 1.4)):
+        label(core.cell, layout, net, x, middle, "Metal3")
+    for net, name in (("vss", "vss"), ("vdd", "vdd"), ("nbias", "nb_cml")):
+        label(core.cell, layout, name, 0.0, buffer[net])
+    detector_labels = labels_of(det, layout)
+    for net, name in (("cal", "cal"), ("det_p", "det_p"), ("det_n", "det_n"), ("load_p", "load_p"),
+                      ("load_n", "load_n"), ("nbias", "nb_det")):
+        x, y = detector_labels[net]
+        label(core.cell, layout, name, x, y + det_lift)
+    return core.cell
 
 
 def main():
@@ -336,8 +426,9 @@ def main():
     layout.technology_name = "sg13g2"
     layout.dbu = 0.001
     os.makedirs(OUT, exist_ok=True)
-    for draw in (draw_ppf, draw_cml):
-        cell = draw(layout)
+    cells = [draw(layout) for draw in (draw_ppf, draw_cml, draw_det)]
+    cells.append(draw_core(layout, *cells))
+    for cell in cells:
         options = pya.SaveLayoutOptions()
         options.select_cell(cell.cell_index())
         layout.write(os.path.join(OUT, cell.name + ".gds"), options)

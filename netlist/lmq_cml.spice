@@ -1,8 +1,8 @@
 .subckt lmq_cml inp inn outp outn nbias vdd vss
 
 * input coupling, 70 mhz high-pass with the 5k bias resistors
-xccp inp gp cap_cmim w=18u l=18u
-xccn inn gn cap_cmim w=18u l=18u
+xccp gp inp cap_cmim w=18u l=18u
+xccn gn inn cap_cmim w=18u l=18u
 xrbp gp vbin vss rppd w=0.5u l=9.6u
 xrbn gn vbin vss rppd w=0.5u l=9.6u
 

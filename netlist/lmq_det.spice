@@ -4,10 +4,10 @@
 xinv calb cal vdd vss sg13g2_inv_1
 
 * input switches, pmos alone because the inputs sit near vdd - 0.2 v
-xsnip ip cal xip vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=13.4u          $ about 350 ohm into the squarer inputs
-xsnin in cal xin vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=13.4u
-xsnqp qp cal xqp vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=13.4u
-xsnqn qn cal xqn vdd sg13_lv_pmos w=5u l=0.13u ng=2 as=0.85p ad=1.7p ps=6.7u pd=13.4u
+xsnip ip cal xip vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=2.04p ad=2.55p ps=19.4u pd=22.1u        $ about 120 ohm, at 350 ohm the pole with the squarer inputs cut s by 1.8 at 6 ghz, ss_hot
+xsnin in cal xin vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=2.04p ad=2.55p ps=19.4u pd=22.1u
+xsnqp qp cal xqp vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=2.04p ad=2.55p ps=19.4u pd=22.1u
+xsnqn qn cal xqn vdd sg13_lv_pmos w=15u l=0.13u ng=6 as=2.04p ad=2.55p ps=19.4u pd=22.1u
 
 * buffer common mode, the rest level of every node that the squarer inputs switch to
 * with the sum nodes at vss the squarer inputs stepped by about 0.9 v at each change of cal,
@@ -20,10 +20,10 @@ xccmb vcmb vss cap_cmim w=26u l=26u                                             
 
 * summing caps, each behind a switch that is open in normal mode
 * the floating plate then hangs on the switch junction alone, so the buffer sees only a few ff
-xcsip ip nsip cap_cmim w=6.3u l=6.3u                                                             $ 60 ff, near the load of two squarer inputs
-xcsqp qp nsqp cap_cmim w=6.3u l=6.3u
-xcsin in nsin cap_cmim w=6.3u l=6.3u
-xcsqn qn nsqn cap_cmim w=6.3u l=6.3u
+xcsip nsip ip cap_cmim w=6.3u l=6.3u                                                             $ 60 ff, near the load of two squarer inputs
+xcsqp nsqp qp cap_cmim w=6.3u l=6.3u
+xcsin nsin in cap_cmim w=6.3u l=6.3u
+xcsqn nsqn qn cap_cmim w=6.3u l=6.3u
 xrbip nsip vcmb vss rppd w=0.5u l=24u b=3
 xrbqp nsqp vcmb vss rppd w=0.5u l=24u b=3
 xrbin nsin vcmb vss rppd w=0.5u l=24u b=3
@@ -68,10 +68,10 @@ xrcrep vcrep vss vss rppd w=0.5u l=6.2u b=3                                     
 xccas vcas vss cap_cmim w=8u l=8u
 
 * i squarer coupling
-xclip xip gl_ip cap_cmim w=4.8u l=4.8u                                                          $ 35 ff, 85 percent of the input on the gate
-xclin xin gl_in cap_cmim w=4.8u l=4.8u
-xcuip xip gu_ip cap_cmim w=11.2u l=11.2u                                                        $ 190 ff against two upper gates
-xcuin xin gu_in cap_cmim w=11.2u l=11.2u
+xclip gl_ip xip cap_cmim w=4.8u l=4.8u                                                          $ 35 ff, 85 percent of the input on the gate
+xclin gl_in xin cap_cmim w=4.8u l=4.8u
+xcuip gu_ip xip cap_cmim w=11.2u l=11.2u                                                        $ 190 ff against two upper gates
+xcuin gu_in xin cap_cmim w=11.2u l=11.2u
 xrlip gl_ip vb_lo vss rppd w=0.5u l=12u b=3                                                     $ 25k, high-pass near 35 mhz
 xrlin gl_in vb_lo vss rppd w=0.5u l=12u b=3
 xruip gu_ip vb_hi vss rppd w=0.5u l=12u b=3
@@ -87,10 +87,10 @@ xmub1 casn gu_ip sib vss sg13_lv_nmos w=8u l=0.26u ng=2 as=1.36p ad=2.72p ps=9.4
 xmub2 casp gu_in sib vss sg13_lv_nmos w=8u l=0.26u ng=2 as=1.36p ad=2.72p ps=9.4u pd=18.7u
 
 * q squarer coupling
-xclqp xqp gl_qp cap_cmim w=4.8u l=4.8u
-xclqn xqn gl_qn cap_cmim w=4.8u l=4.8u
-xcuqp xqp gu_qp cap_cmim w=11.2u l=11.2u
-xcuqn xqn gu_qn cap_cmim w=11.2u l=11.2u
+xclqp gl_qp xqp cap_cmim w=4.8u l=4.8u
+xclqn gl_qn xqn cap_cmim w=4.8u l=4.8u
+xcuqp gu_qp xqp cap_cmim w=11.2u l=11.2u
+xcuqn gu_qn xqn cap_cmim w=11.2u l=11.2u
 xrlqp gl_qp vb_lo vss rppd w=0.5u l=12u b=3
 xrlqn gl_qn vb_lo vss rppd w=0.5u l=12u b=3
 xruqp gu_qp vb_hi vss rppd w=0.5u l=12u b=3

@@ -1,0 +1,13 @@
+MODEL_WORK ?= build/model
+
+.PHONY: model-test sar-bench model-clean
+
+# every case runs even after one fails; the target fails if any did
+model-test:
+	$(PYTHON) model/run_benches.py model-test --out $(MODEL_WORK)
+
+sar-bench:
+	$(PYTHON) model/run_benches.py sar --out $(MODEL_WORK)/sar
+
+model-clean:
+	rm -rf $(MODEL_WORK)
