@@ -20,7 +20,6 @@ rtune vtune_src vtune 1k
 xppf lo_p lo_n ip in qp qn vtune 0 lmq_ppf
 xbufi ip in i_p i_n nb_cml vdd 0 lmq_cml
 xbufq qp qn q_p q_n nb_cml vdd 0 lmq_cml
-xwires ip in qp qn i_p i_n q_p q_n vtune 0 lmq_wires
 
 * mixer switches and the detector's inputs
 .include $ROOT/benches/mixer_load.inc

@@ -14,7 +14,6 @@ vtune vtune 0 0
 xppf lo_p lo_n ip in qp qn vtune 0 lmq_ppf
 xbufi ip in i_p i_n nb_cml vdd 0 lmq_cml
 xbufq qp qn q_p q_n nb_cml vdd 0 lmq_cml
-xwires ip in qp qn i_p i_n q_p q_n vtune 0 lmq_wires
 
 .control
 set num_threads=1

@@ -169,10 +169,10 @@ the row is run and printed and stands in the pending list with its best figure.
      - Lock rows pass while done never rises.
      - The lock script prints done_ns alone when done never rises, and takes every figure from a
        window of at least 100 ns after done. The lock-check margin is a parameter of the logic.
-     - Lock bench at every corner and LO (row ``lock_done``): done rises at 413 ns in 9 of 12
-       runs and never at ss_cold 6 GHz and ss_hot 4 and 6 GHz, where those runs print no lock
-       figure. Unit tests of the lock script with a run in which done never rises and with a
-       window shorter than 100 ns.
+     - Lock bench at every corner and LO (row ``lock_done``): done rises at 443 ns in all 12
+       runs (whole run of commit df698c0, met). At ss_hot, 6 GHz the lock check passes with the
+       imbalance still at 0.91 dB (row ``imbalance``, open). Unit tests of the lock script with
+       a run in which done never rises and with a window shorter than 100 ns.
    * - F7
      - serious
      - The loop bench probes a loop still ringing from the lock check.
@@ -190,7 +190,8 @@ the row is run and printed and stands in the pending list with its best figure.
        vtune.
      - One cycle a bit, release 133 ns after en, trim restored a cycle before unparking.
      - ``sar_smoke`` (``sar_release``: 133 ns, met); lock bench ``t_settle_ns`` at 4 GHz
-       (``settling_time``: 422 to 441 ns at tt and ss_cold, 517 at ff_cold, none at ss_hot, open).
+       (``settling_time``: 229 to 434 ns, met, with the comparator's clock gated off while the
+       loop runs and done raised three cycles after unparking).
    * - F9
      - moderate
      - The cal node sits about 15 dB below the lock level.
@@ -247,8 +248,9 @@ Review of the revised plan
      - Release at 160 ns did not add up, and a weak-inversion OTA slews 0.8 V in 100 to 380 ns.
      - One cycle a bit (release 133 ns after en); a slew boost on the OTA's tail.
      - ``ota_gain`` (``ota_slew``: 21.9 to 51.5 ns, met); ``sar_release``. At the lowest
-       sensitivities the detector output stays under the boost's threshold, and the lock runs at
-       ss_cold 6 GHz and ss_hot 4 and 6 GHz ramp at 2 to 2.5 mV/ns (open).
+       sensitivities the detector output stayed under the boost's threshold of about 0.1 V; the
+       threshold is now about 30 mV and the detector's input switches are three times wider, and
+       every lock run reaches done (``lock_done``, met).
    * - P3
      - serious
      - Four times the upper-quad area leaves the offset sigma near 1.06 dB.

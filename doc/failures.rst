@@ -236,3 +236,106 @@ edge that ends an integration, the same edge on which az rises, so a kit delay c
 the cycle after a trial, the bit under decision follows the comparator while the clock is high,
 so the next trial's trim settles during its own az half; this path from cmp to trim needs a
 timing constraint in the flow.
+
+Comparator kickback after lock
+------------------------------
+
+The comparator kept firing every clock after done, and each decision kicked ota_out and so vtune.
+At ff_cold, 4 GHz, the imbalance read in 1 ns windows carried a 100 MHz ripple of about 0.17 dB
+pp, and the settling time came out at the end of whatever record was taken (517 ns in a 530 ns
+deck, 687 ns in a 700 ns one). The comparator's clock now passes a kit clock gate
+(sg13g2_lgcp_1) enabled by park, so it runs only while the loop is parked. The same run then
+settled at 428 ns.
+
+Unparking kick
+--------------
+
+At the lock check's end the OTA's output, held at the calibration level by az, is joined to
+vtune again. The charge on the output node (about 70 fF against Cint) moved vtune by 2.1 mV at
+tt, 4 GHz and 4.1 mV at 2 GHz, where vtune lies furthest from the calibration level, and the
+window after done drifted by 0.02 to 0.04 dB. The SAR now raises done three cycles after
+unparking (state RECOVER), at 443 ns after en, and the lock deck ends at 560 ns. The window
+drift then read within ±0.007 dB in 11 of 12 lock runs.
+
+Slow corners at 6 GHz
+---------------------
+
+At ss_cold and ss_hot, 6 GHz, done never rose. The detector's full-scale output there is 15 to
+32 mV, so the OTA's slew boost (threshold near 0.1 V) never engaged and vtune crept at 1.6 mV/ns.
+At ss_hot, 6 GHz, the pre-check also failed, because Q led I at zero vtune by about two trim
+steps and the check asked for four. Three changes were made and run together at every corner
+and LO: the detector's series input switches went from 5u to 15u (their pole with the squarer
+inputs had cut S by 1.8 times at ss_hot, 6 GHz: 4.5 to 8.0 mV/dB in ``det_gain``), the boost's
+replica sink went from 4 to 3 uA with a 1u/1u replica pair (threshold near 30 mV), and the
+pre-check margin went from four steps to two, which still refuses a missing LO (``nolo``). Done
+then rose in all 12 runs. At ss_hot, 6 GHz the lock check passed with the imbalance still at
+0.93 dB, because four trim steps are about 3 dB of imbalance where S is 8 mV/dB. The wider
+switches load the buffers, and the swing there fell to 276 mVpp.
+
+Extracted core
+--------------
+
+The kit's pmos cell draws duplicate Metal1 strips at its ends, which paired source and drain
+strips wrongly in the first LVS and shorted every PMOS; the strips are de-duplicated. The kit's
+ntap1 cell draws its own nBuLay, which met the layer that the DRC deck derives from NWell in
+slivers under 1 um (NBL.a); each PMOS now has its own n+ well tie along its width, which also
+keeps every device within the latch-up distance. The kit draws a 1.26 um top plate on a 2u MIM,
+under the 1.64 um TopMetal1 minimum, so small MIMs get a covering patch.
+
+The extracted filter's split at 4 GHz reads -0.69 deg at tt and -1.54 deg at ff_cold against the
+schematic's -0.17 to +0.14 (``core_split``). The tuning NMOS's drain-source coupling of about
+7 fF bridges the series resistor in the I branch but loads the output in the Q branch, and both
+push the split the same way, so mirrored drawing and common centroid cannot cancel it. Keeping
+the output tracks clear of the lo and cm tracks moved tt from -0.71 to -0.46 deg; the wider
+detector switches took it back to -0.69. The I/Q capacitor difference is still to be re-trimmed
+on the extracted netlist.
+
+The extracted lmq_core holds every finger as a device, 2,755 against about 150 in the
+schematic, and one lock run at tt, 4 GHz on it did not finish within signoff's 30 minute
+time-out. The lock rows are therefore still judged on the schematic.
+
+SAR flow
+--------
+
+With the platform's own track file, routing took 202 of the flow's 210 s. That file swaps the
+tech LEF's pitches, so ``flow/tracks.tcl`` sets 0.48 um across and 0.42 um up on Metal1 to
+Metal5, and the global router's layer adjustment went from 0.05 to 0.3; the flow then takes
+about 2 minutes. The stock reports give only the worst slack over both corners, and
+``report_worst_slack -corner`` stops with STA-0562 in this OpenROAD, so a hook reads each
+corner with ``report_checks -scenes``. With the minimum input delay of cmp at 0, the flow puts
+a delay cell on cmp to fix hold into the trial registers, which costs the falling-edge decision
+flop most of its setup margin (0.23 ns left at the slow corner); a measured minimum
+clock-to-output of the comparator would allow a larger minimum delay.
+
+Model bench
+-----------
+
+The model's detector first came out about half as strong as the transistors' in the core,
+because its law was fitted against the det_gain bench's source voltage, of which only 0.66 to
+0.77 reaches the detector pins. The bench now measures the pin amplitudes and fits against
+them. The filter's tuning law is small-signal, and the transistors lock 1.5 to 3 mV above the
+small-signal balance point, the whole of the model's remaining Vtune error (at most 2.8 mV).
+At ss_hot, 6 GHz the transistor loop needed 360 ns to settle to 1 mV in 20 ns, so the bench
+checks for settling every 40 ns up to 600 ns.
+
+Wire-load cell left in two benches
+----------------------------------
+
+When the drawn core replaced lmq_wires, the filter and buffer benches (``ppf``, ``cml_gain``)
+still instantiated it, and every run of them in the whole run of commit df698c0 stopped on the
+unknown subcircuit. The two instances were removed and both benches were rerun at the four
+corners.
+
+Lock check at low sensitivity
+-----------------------------
+
+The lock check's margin of four trim steps is fixed in millivolts, so in dB it widens as the
+detector's sensitivity falls. At ss_hot, 6 GHz (8 mV/dB) it passes with 0.91 dB of imbalance, and
+in the model an LO of 7 GHz raises done with 0.74 dB. Not mended; listed in the pending rows.
+
+The trial of the search misjudged one code at codes 11 and 52 in the model at tt poles, because
+an MSB step leaves about half a step unsettled after the 4.5 ns auto-zero half. The SAR bench
+uses fast poles so its code checks are exact; the model's trim sweep allows one code.
+
+Icarus 13 returns 1 from ``$isunknown()`` of a concatenation whatever its bits, so the reset
+test reads ``(^{...}) === 1'bx`` instead.

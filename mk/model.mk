@@ -1,6 +1,6 @@
 MODEL_WORK ?= build/model
 
-.PHONY: model-test sar-bench model-clean
+.PHONY: model-test sar-bench sweep model-clean
 
 # every case runs even after one fails; the target fails if any did
 model-test:
@@ -11,3 +11,7 @@ sar-bench:
 
 model-clean:
 	rm -rf $(MODEL_WORK)
+
+# the model across 2 to 6 GHz at each corner, into build/sweep and the datasheet's plots
+sweep:
+	$(PYTHON) sweep/run.py --work build/sweep --plots doc

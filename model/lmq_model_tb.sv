@@ -4,6 +4,11 @@ module lmq_model_tb;
 
   `include "lmq_bench.svh"
 
+  // one corner's parameters, as defparam lines on model.analog, from a generated file
+`ifdef LMQ_CORNER
+  `include "lmq_corner.svh"
+`endif
+
   // analog alone, driven from the bench, at four ota gains
   logic [5:0] loop_trim = 6'd32;
   logic       loop_half = 1'b0;
@@ -50,7 +55,7 @@ module lmq_model_tb;
     high = 1.2;
     repeat (50) begin
       middle = (low + high) / 2.0;
-      if (loop_40.imbalance(f, middle) > 0.0)
+      if (model.analog.imbalance(f, middle) > 0.0)
         low = middle;
       else
         high = middle;

@@ -25,10 +25,12 @@ RESET_POINTS = [
 WORKERS = 2
 
 
-def compile_bench(bench, out):
+def compile_bench(bench, out, corner=None):
     image = out / (Path(bench).stem + ".vvp")
     log = out / (Path(bench).stem + ".compile.log")
     command = ["iverilog", "-g2012", "-I", "model", "-o", str(image), *SOURCES, bench]
+    if corner:
+        command[2:2] = ["-I", corner, "-DLMQ_CORNER"]
     result = subprocess.run(command, capture_output=True, text=True)
     log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -51,8 +53,8 @@ def run_cases(image, names, out):
     return dict(zip(names, texts))
 
 
-def model_test(out):
-    image = compile_bench("model/lmq_model_tb.sv", out)
+def model_test(out, corner):
+    image = compile_bench("model/lmq_model_tb.sv", out, corner)
     passed, failed = 0, 0
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_case, image, name, out) for name in MODEL_CASES}
@@ -115,13 +117,14 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=["model-test", "sar"])
     parser.add_argument("--out", help="work folder, by default $SIGNOFF_DIR or build/model")
+    parser.add_argument("--corner", help="folder of a generated lmq_corner.svh for model-test")
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST", "netlist/lmq_sar.spice"))
     args = parser.parse_args()
     out = Path(args.out or os.environ.get("SIGNOFF_DIR") or "build/model")
     out.mkdir(parents=True, exist_ok=True)
     try:
         if args.bench == "model-test":
-            return model_test(out)
+            return model_test(out, args.corner)
         return sar_bench(out, args.netlist)
     except (ReportError, OSError) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)

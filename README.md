@@ -55,13 +55,17 @@ is 1 leave the logic inverted and cross into the analog through sg13g2_inv_1 cel
 | settle | 2 | both squarers on the cal node, az held |
 | search, MSB first | 6 | one bit a cycle: az in the first half, the parked OTA integrates the detector output in the second, the comparator decides at the edge |
 | half step | 1 | half-step cell flipped to +½ with cal still set |
-| pre-check | 2 | cal cleared, one comparison at trim − 4 with vtune at 0 V, where Q must read larger |
+| pre-check | 2 | cal cleared, one comparison at trim − 2 with vtune at 0 V, where Q must read larger |
 | release | 1 | trim restored, park and rst cleared, vtune rises from 0 V |
 | lock | LOCK_CYCLES (24) | loop closed |
 | lock check | 4 | OTA parked, comparisons at trim + M and trim − M (M = 4), trim restored a cycle before the OTA is unparked |
+| recover | 3 | loop closed again, done raised at the end |
 
-The loop is released 133 ns after en rises and done rises 413 ns after it (bench ``sar_smoke``
-and the lock bench). A failed pre-check, a final code outside 4 to 59, or RESTART_CYCLES (200)
+The loop is released 133 ns after en rises and done rises 443 ns after it (bench ``sar_smoke``
+and the lock bench). The three recovery cycles let the loop take back the kick that unparking
+gives vtune before done is raised. The comparator's clock passes a kit clock gate
+(sg13g2_lgcp_1) enabled by park, so it stops while the loop runs and its kickback never reaches
+vtune. A failed pre-check, a final code outside 4 to 59, or RESTART_CYCLES (200)
 cycles without done restart the calibration. With no LO at enable done stays low and vtune stays
 at 0 V (bench ``nolo``). The logic refuses at elaboration a LOCK_CYCLES, RESTART_CYCLES or M that
 would break this sequence.
@@ -96,68 +100,92 @@ balance within −0.25 to +0.15 degrees at every corner (``ppf`` in the whole ru
 
 ## Results
 
-Every figure below comes from the schematic (the core is not drawn yet), simulated in ngspice
-with the IHP SG13G2 models and estimated wire loads, in one whole `.ci/run` in a fresh clone of
-commit e65054f with an empty HOME (`signoff run signoff/lewmark_quad.toml`). The present commit
-differs from it only in the documents and the pending list. The lock bench calibrates and locks
-the whole macro from enable, with the SAR's logic co-simulated through d_cosim, and takes every
-figure from the 105 ns after done has risen. A run in which done never rises prints no lock
-figure ("none" below).
+Every figure below comes from the schematic, simulated in ngspice with the IHP SG13G2 models, in
+one whole `.ci/run` in a fresh clone of commit df698c0 with an empty HOME. The lock bench
+calibrates and locks the whole macro from enable, with the SAR's logic co-simulated through
+d_cosim, and takes every figure from the window of at least 100 ns after done has risen. The
+datasheet (doc/datasheet.md) gives every row at every corner.
 
 | figure (lock bench) | tt 2 | tt 4 | tt 6 | ss_cold 2 | ss_cold 4 | ss_cold 6 | ss_hot 2 | ss_hot 4 | ss_hot 6 | ff_cold 2 | ff_cold 4 | ff_cold 6 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| done after en (ns) | 413 | 413 | 413 | 413 | 413 | none | 413 | none | none | 413 | 413 | 413 | |
-| phase error (deg) | −0.70 | −0.35 | −0.42 | −0.58 | −0.19 | none | −0.52 | none | none | −0.84 | −0.55 | −0.31 | ±2.5 |
-| imbalance (dB) | −0.02 | +0.05 | +0.45 | −0.01 | +0.26 | none | +0.01 | none | none | −0.01 | −0.00 | +0.04 | ±0.5 |
-| image rejection (dB) | 44.2 | 47.7 | 31.6 | 45.8 | 36.6 | none | 46.9 | none | none | 42.6 | 46.4 | 49.1 | 28.8 at tt |
-| swing (mVpp differential) | 561 | 477 | 363 | 701 | 529 | none | 568 | none | none | 561 | 480 | 376 | 300 |
-| enable to within 0.1 dB (ns) | 434 | 441 | none | 420 | 422 | none | 428 | none | none | 432 | 517 | 511 | 500 at 4 GHz |
-| power (mW) | 13.6 | 13.6 | 13.6 | 9.1 | 9.1 | none | 9.6 | none | none | 17.1 | 17.1 | 17.1 | 22 at tt, 6 GHz |
-| locked Vtune (V) | 0.736 | 0.810 | 0.846 | 0.842 | 0.898 | none | 0.774 | none | none | 0.697 | 0.776 | 0.815 | |
+| done after en (ns) | 443 | 443 | 443 | 443 | 443 | 443 | 443 | 443 | 443 | 443 | 443 | 443 | 450 |
+| phase error (deg) | −0.59 | −0.24 | −0.07 | −0.50 | −0.01 | −0.05 | −0.43 | −0.10 | −0.35 | −0.72 | −0.43 | −0.19 | ±2.5 |
+| imbalance (dB) | +0.01 | +0.04 | +0.14 | +0.01 | +0.13 | +0.49 | +0.02 | +0.17 | +0.91 | +0.00 | +0.01 | +0.04 | ±0.5 |
+| swing (mVpp differential) | 561 | 448 | 333 | 699 | 501 | 345 | 565 | 406 | 276 | 563 | 468 | 351 | 300 |
+| enable to within 0.1 dB (ns) | | 420 | | | 421 | | | 229 | | | 434 | | 500 at 4 GHz |
+| Vtune at release (mV) | −1.15 | −1.15 | −1.18 | −0.94 | −0.96 | −0.95 | −0.92 | −0.92 | −0.93 | −1.47 | −1.44 | −1.43 | |
 
-The loop is released 133 ns after en and done rises at 413 ns in every run where the loop
-reaches its lock point before the first lock check. At ss_cold, 6 GHz and ss_hot, 4 and 6 GHz the
-detector's sensitivity (5 to 17 mV/dB) leaves its output under the OTA's slew-boost threshold,
-vtune ramps at about 2 to 2.5 mV/ns and is still rising at the check, so done stays low. At tt,
-6 GHz the loop's crossover lies below 10 MHz and the final window still drifts by −0.20 dB.
+Done rises at 443 ns in all 12 runs. The phase error is met everywhere, within the 1 degree of
+the stretch row. At ss_hot, 6 GHz the lock check passes before the loop has settled, because its
+four trim steps are about 3 dB of imbalance where the detector gives 8 mV/dB, so the imbalance
+there reads 0.91 dB and the swing 276 mVpp. Power is 13.6 mW at tt, 6 GHz, and image rejection
+49.9 dB at tt, 4 GHz. Over 30 fixed-seed mismatch samples at tt, 4 GHz the phase error's mean less
+and plus 3 sigma are −2.40 and +1.74 degrees (specification 3.5), and the imbalance lies within
+−0.47 to +0.50 dB. The loop bench gives 27.6 to 71.4 degrees of margin, below 45 at ff_cold (2 and
+4 GHz), ss_cold and tt at 2 GHz, and no value at ss_cold and ss_hot, 6 GHz, where the loop is too
+slow for its tones. The model's locked Vtune lies within 2.8 mV of the transistors' at every
+corner at 4 and 6 GHz. The detector still misses most of its block rows (sensitivity 8.0 to
+82.1 mV/dB, untrimmed offset sigma 0.85 dB), and 5 of 40 cal samples print no residual offset.
+The open items, each with its best figure and reason, are in signoff/pending.
 
-Over 30 fixed-seed mismatch samples at tt, 4 GHz every sample calibrates and locks. The phase
-error's mean less and plus 3 sigma are −2.52 and +1.64 degrees, within the specification's 3.5
-(row met). The imbalance lies within −0.32 to +0.50 dB in 29 samples and reaches 0.645 dB in one.
-The cal bench finishes the search in all 40 mismatch samples (10 a corner). The residual offset
-is within 0.1 dB in 15 of them and reaches −0.95 dB, because one trim step is 0.15 to 0.72 dB:
-the untrimmed offset's sigma of 1.1 dB (``det_gain``, 30 samples) sets a step of about 6 mV, and
-a trim step settles in 14 to 22 ns against a trial of 5 ns (``dac_settle``).
+The runs at the crossings of the operating ranges are in the document "Crossings of the operating
+ranges", and the integration settings with their comparison against a finer run in
+"Integration settings", both under doc/.
 
-The loop bench releases lmq_core, the OTA, the DAC at mid code and the bias from Vtune = 0 without
-the logic, and reads the loop gain from tones of current injected onto vtune, with the loop
-closed and then with the OTA parked. It gives 48.8 to 68.5 degrees of margin at tt (2 and 4 GHz),
-ss_cold (4 GHz) and ss_hot (2 GHz), and 33.6 to 40.6 degrees at ff_cold (2 and 4 GHz) and
-ss_cold (2 GHz), against 45. It prints no margin where the loop has not settled in its window.
+The whole `.ci/run` of commit df698c0 took 44.2 minutes of wall time on this 8-core machine
+(315 CPU minutes); it ended SIGNOFF OPEN for signoff/core.toml and SIGNOFF FAIL for
+signoff/lewmark_quad.toml, because the filter and buffer benches still instantiated the removed
+wire-load cell and the pending list had not been written from the run. Both were mended in the
+following commit, whose ppf and cml_gain benches were rerun at the four corners; the whole run was
+not repeated. The lock run at tt, 4 GHz took about 6 minutes on one ngspice thread.
 
-| block figure (block benches, every corner) | worst | limit |
-|---|---|---|
-| filter phase error at balance, open loop (`ppf`) | −0.25 deg (ff_cold, 4 GHz) | ±1.0 |
-| filter centre at Vtune = 0 (`ppf`) | 1.62 GHz (ff_cold) | 1.75 |
-| filter centre at VDD − 0.15 V (`ppf`) | 5.66 GHz (ss_cold) | 6.6 |
-| buffer swing at 6 GHz (`cml_gain`) | 338 mVpp (ss_hot) | 360 |
-| buffer gain flatness, 2 to 6 GHz (`cml_gain`) | 1.525 (ss_cold) | 1.5 |
-| detector sensitivity (`det_gain`) | 4.5 to 81.8 mV/dB | 30 to 90 |
-| detector untrimmed offset, sigma of 30 samples at tt (`det_gain`) | 1.10 dB | 0.44 |
-| OTA slew to the 6 GHz lock point (`ota_gain`) | 51.5 ns (ss_cold) | 60 |
-| OTA finite-gain residual at 30 mV/dB (`ota_gain`) | 0.037 dB (ff_cold) | 0.05 |
-| comparator, quarter step through the OTA (`cmp_chain`) | decided at every corner, at most 702 ps | 4000 ps |
-| comparator offset over the OTA's gain, 3 sigma of 10 samples (`cmp_offset`) | 0.114 dB (ss_hot) | 0.02 |
-| enable with no LO (`nolo`, tt) | done never high, 2 restarts, vtune at most 2 uV | |
+## Layout
 
-The open items, each with its best figure, are in signoff/pending. The runs at the crossings of
-the operating ranges that the sign-off corners leave out are recorded in the document "Crossings
-of the operating ranges", and the integration settings with their comparison against a finer run
-in "Integration settings", both under doc/.
+``make layout`` draws lmq_core with one KLayout script (layout/lmq_core.py, with the helper class
+in layout/sheet.py), placing the kit's PCells one at a time. The core covers 225,307 um²
+(669.5 um by 336.5 um). The filter's four branches are drawn as a cross-quad about the I/Q axis,
+each tuning NMOS facing its mirror image. The two buffers are mirrored on the axis, with the
+filter above them and the detector below, joined through a 14 um channel on the axis. Each
+squarer's upper quad is in common centroid with dummies, and every MIM has its bottom plate on
+the input or common-mode side. signoff/core.toml (kind analog) checks it: DRC clean, LVS matched
+and extracted for capacitance, with one row on the core alone, the open-loop split of the
+buffered outputs at 4 GHz where I and Q balance (``core_split``). That row reads −0.69 degrees at
+tt and −1.54 at ff_cold on the extracted core against ±0.5 (schematic −0.17 to +0.14), because
+the tuning NMOS's drain-source coupling bridges the series resistor in the I branch but loads the
+output in the Q branch. ``make drc`` and ``make lvs`` run those checks, and ``make pex`` extracts
+the core and reruns lock on it at one corner (signoff/extracted). The extracted core holds every
+finger as a device (2,755 against about 150), and a lock run on it did not finish within signoff's
+30 minute time-out, so the rows of signoff/lewmark_quad.toml are still judged on the schematic.
 
-The layout script draws lmq_ppf (10,451 um²) and lmq_cml (29,349 um²), each clean in signoff's
-DRC and LVS in a configuration of kind analog kept outside the repository. The detector and the
-core are not drawn, so no figure comes from an extracted layout yet.
+## Model
+
+The real-number model (model/lmq_model.sv) describes the macro by its equations at the LO
+frequency. The filter is an RC-CR pair whose resistors are an rppd in parallel with the tuning
+NMOS, with EKV's zero-Vds channel conductance, continuous through weak inversion. The buffers
+have a gain at the LO, the detector is two compressing square laws behind an input pole, the trim
+DAC steps a fixed voltage a code, and the OTA integrates on Cint with finite gain, slew boost and
+an output clamp. It runs in Icarus Verilog around the SAR's RTL itself. Every default is a tt
+block-bench figure, named beside it.
+
+The model bench (``model``, benches/model_vtune.py) characterises the filter, buffers, detector,
+DAC and OTA through signoff at the corner, fits the model's parameters, runs the model and a short
+closed loop of the same transistors, and prints the difference of their locked Vtune
+(``model_vtune``). ``make model-test`` runs the model's 13 self-checking cases: the open-loop
+imbalance's sign change at the centre, the closed-loop imbalance falling as the OTA's gain rises,
+lock at 2, 4 and 6 GHz, no LO, an LO at 1.5 and 7 GHz, en pulsed low during calibration and during
+lock, the trim ends, a trim sweep and a stopped clock. One case stays a listed miss: at 7 GHz done
+rises with the imbalance still at 0.74 dB. The ``sar`` bench runs the SAR's self-checking bench
+around the model (``sar_bench``) and a reset test that counts unknown outputs (``sar_reset``).
+``make sweep`` steps the model across 2 to 6 GHz at each corner for the datasheet (doc/datasheet.md).
+
+## SAR flow
+
+``make flow`` takes lmq_sar through the kit's stock OpenROAD flow on sg13g2_stdcell with the slow
+(1.08 V, 125 C) and fast (1.32 V, −40 C) libraries, a 5% derate and a 10 ns clock, and prints the
+routing violations and the worst setup and hold slack (bench ``flow``, flow/run.py). The routed
+SAR has a die of 28,686 um² and a core of 17,718 um² with 459 cells. In the whole run of commit
+df698c0 it had no violation, 0.60 ns of setup slack and 0.10 ns of hold slack; a separate
+``make flow`` on the same RTL read 0.21 and 0.11 ns.
 
 The whole `.ci/run` took 36.5 minutes of wall time on this 8-core machine (2,191 s, the run of
 commit e65054f above), against 75 minutes for the first cut. In that run the lock run at ss_cold,
@@ -171,13 +199,15 @@ list, ended SIGNOFF OPEN with exit status 0 in 1,956 s.
 `make sim` calibrates and locks the whole macro at one corner and prints the phase error, the
 amplitude imbalance and Vtune (`make sim CORNER=ss_cold FIN=6e9`; `TEMP=` overrides the corner's
 temperature). `make cal CORNER=tt` prints the trim code and the residual offset in dB. `make layout`
-draws the filter and buffer cells into build/layout with `klayout -b`. `make test` runs the unit
+draws the core into build/layout with `klayout -b`; `make drc lvs pex` checks it.
+`make flow`, `make model-test` and `make sweep` are described above. `make test` runs the unit
 tests of the measurement scripts and then `signoff run` on every configuration in signoff/, which
 is what CI runs through `.ci/run`.
 
 The project needs these tools, as installed on the chip machine: ngspice 45 with XSPICE and
-Verilator support (`ngspice vlnggen`), Verilator, Icarus Verilog, Yosys, KLayout, the IHP SG13G2
-kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off
+Verilator support (`ngspice vlnggen`), Verilator, Icarus Verilog, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2
+kit under `$PDK_ROOT`, Python 3 with NumPy and pytest (and matplotlib for `make sweep`), and `signoff`, the project's sign-off
 command. signoff judges every row of the specification from the project's benches; only a run
 whose last line is SIGNOFF PASS is signed off. signoff/pending lists every figure that is not met
 yet and every part of the specification that is not built yet.
@@ -189,7 +219,10 @@ yet and every part of the specification that is not built yet.
 | netlist/ | one hand-written SPICE subcircuit a block, and the hierarchy lmq_core and lmq_top |
 | rtl/ | the SAR in SystemVerilog and its wrapper for ngspice's d_cosim |
 | benches/ | ngspice decks and the scripts that turn their waveforms into figures |
-| layout/ | the KLayout script that draws the core's cells |
+| layout/ | the KLayout script that draws the core, and its plot |
+| model/ | the real-number model, its self-checking bench and the SAR's bench |
+| flow/ | the SAR's OpenROAD configuration and the script that reads its reports |
+| sweep/ | the model sweep and the datasheet's plots |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review, the crossing runs, the integration settings and the log of design failures |
 | tests/ | unit tests of the measurement scripts |
