@@ -174,6 +174,23 @@ def dummy(sheet, x, w, l):
     return sheet.nmos(("vss", "vss", "vss"), w, l, "1", x, 0.0) + 2.0
 
 
+def route_two_rows(layout, sheet, draw_lower, exits, ports):
+    """Routes the upper row's channel and, below it, the lower row's. The channels' depth sets where
+    the lower row goes, so its taps are found in a scratch cell first."""
+    cell, taps = sheet.cell, list(sheet.taps)
+    sheet.cell = layout.create_cell("lmq_det_scratch")
+    draw_lower(0.0)
+    upper, lower = pack(sheet, "upper", exits), pack(sheet, "lower", exits)
+    layout.delete_cell(sheet.cell.cell_index())
+    sheet.cell, sheet.taps = cell, taps
+
+    channel = -2.0
+    split = channel - len(upper) * TRACK - 0.6
+    draw_lower(split - (len(lower) - 1) * TRACK - 3.0)
+    sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ports + [net for _, net in exits], exits)
+    return sheet.cell
+
+
 def draw_squarers(layout):
     sheet = Sheet(layout, "lmq_det_squarers")
     ports = ["ip", "in", "qp", "qn", "cal", "det_p", "det_n", "load_p", "load_n", "vdd", "vss"]
@@ -266,22 +283,10 @@ def draw_squarers(layout):
     sheet.link("casp", -7.0)
     sheet.link("casn", 7.0)
 
-    # the channels' depth sets where the lower row goes, so its taps are found in a scratch cell first
     exits = {("upper", "vb_lo"): "right", ("upper", "vb_hi"): "right", ("lower", "vcas"): "right",
              ("lower", "plref"): "right", ("lower", "cm"): "right", ("lower", "pcm"): "right",
              ("upper", "vdd"): "right", ("upper", "vss"): "right"}
-    cell, taps = sheet.cell, list(sheet.taps)
-    sheet.cell = layout.create_cell("lmq_det_scratch")
-    draw_lower(0.0)
-    upper, lower = pack(sheet, "upper", exits), pack(sheet, "lower", exits)
-    layout.delete_cell(sheet.cell.cell_index())
-    sheet.cell, sheet.taps = cell, taps
-
-    channel = -2.0
-    split = channel - len(upper) * TRACK - 0.6
-    draw_lower(split - (len(lower) - 1) * TRACK - 3.0)
-    sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ports + [net for _, net in exits], exits)
-    return sheet.cell
+    return route_two_rows(layout, sheet, draw_lower, exits, ports)
 
 
 def draw_references(layout):
@@ -325,18 +330,7 @@ def draw_references(layout):
 
     exits = {("upper", net): "left" for net in ("vb_lo", "vb_hi", "vcas", "vdd", "vss")}
     exits |= {("lower", net): "left" for net in ("plref", "cm", "pcm")}
-    cell, taps = sheet.cell, list(sheet.taps)
-    sheet.cell = layout.create_cell("lmq_det_scratch")
-    draw_lower(0.0)
-    upper, lower = pack(sheet, "upper", exits), pack(sheet, "lower", exits)
-    layout.delete_cell(sheet.cell.cell_index())
-    sheet.cell, sheet.taps = cell, taps
-
-    channel = -2.0
-    split = channel - len(upper) * TRACK - 0.6
-    draw_lower(split - (len(lower) - 1) * TRACK - 3.0)
-    sheet.route({"upper": (channel, upper), "lower": (split, lower)}, ["nbias"] + [net for _, net in exits], exits)
-    return sheet.cell
+    return route_two_rows(layout, sheet, draw_lower, exits, ["nbias"])
 
 
 def draw_det(layout):

@@ -130,3 +130,9 @@
     balance = -model.analog.CMP_OFFSET_V * model.analog.C_PARKED / (model.analog.OTA_GM * 5e-9);
     return balance - model.analog.DET_OFFSET_V - model.analog.DAC_STEP_V * (real'(k) + 0.5 - model.analog.DAC_ZERO_CODE);
   endfunction
+
+  // simulated-time limit, so a hung case ends
+  initial begin
+    #100000;
+    $fatal(1, "case %s ran past 100 us", case_name);
+  end

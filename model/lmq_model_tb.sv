@@ -313,12 +313,6 @@ module lmq_model_tb;
     clock_running = 1'b1;
   endtask
 
-  // simulated-time limit, so a hung case ends
-  initial begin
-    #100000;
-    $fatal(1, "case %s ran past 100 us", case_name);
-  end
-
   initial begin
     en           = 1'b0;
     lo_frequency = 4e9;

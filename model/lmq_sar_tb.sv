@@ -196,12 +196,6 @@ module lmq_sar_tb;
     check(idle_outputs(), "outputs idle 0.1 ns after en falls");
   endtask
 
-  // simulated-time limit, so a hung case ends
-  initial begin
-    #100000;
-    $fatal(1, "case %s ran past 100 us", case_name);
-  end
-
   initial begin
     en           = 1'b0;
     lo_frequency = 4e9;
