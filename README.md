@@ -142,14 +142,15 @@ not repeated. The lock run at tt, 4 GHz took about 6 minutes on one ngspice thre
 ## Layout
 
 ``make layout`` draws lmq_core with one KLayout script (layout/lmq_core.py, with the helper class
-in layout/sheet.py), placing the kit's PCells one at a time. The core covers 225,307 um²
+in layout/sheet.py), placing the kit's PCells one at a time. The core covers 225,307 um² (``core_area`` in the whole run of commit df698c0)
 (669.5 um by 336.5 um). The filter's four branches are drawn as a cross-quad about the I/Q axis,
 each tuning NMOS facing its mirror image. The two buffers are mirrored on the axis, with the
 filter above them and the detector below, joined through a 14 um channel on the axis. Each
 squarer's upper quad is in common centroid with dummies, and every MIM has its bottom plate on
 the input or common-mode side. signoff/core.toml (kind analog) checks it: DRC clean, LVS matched
 and extracted for capacitance, with one row on the core alone, the open-loop split of the
-buffered outputs at 4 GHz where I and Q balance (``core_split``). That row reads −0.69 degrees at
+buffered outputs at 4 GHz where I and Q balance (``core_split``). In the whole run of commit df698c0
+that row reads −0.69 degrees at
 tt and −1.54 at ff_cold on the extracted core against ±0.5 (schematic −0.17 to +0.14), because
 the tuning NMOS's drain-source coupling bridges the series resistor in the I branch but loads the
 output in the Q branch. ``make drc`` and ``make lvs`` run those checks, and ``make pex`` extracts
@@ -183,7 +184,8 @@ around the model (``sar_bench``) and a reset test that counts unknown outputs (`
 ``make flow`` takes lmq_sar through the kit's stock OpenROAD flow on sg13g2_stdcell with the slow
 (1.08 V, 125 C) and fast (1.32 V, −40 C) libraries, a 5% derate and a 10 ns clock, and prints the
 routing violations and the worst setup and hold slack (bench ``flow``, flow/run.py). The routed
-SAR has a die of 28,686 um² and a core of 17,718 um² with 459 cells. In the whole run of commit
+SAR has a die of 28,686 um² and a core of 17,718 um² with 459 cells (a ``make flow`` run on the RTL
+of commit 1d18dae). In the whole run of commit
 df698c0 it had no violation, 0.60 ns of setup slack and 0.10 ns of hold slack; a separate
 ``make flow`` on the same RTL read 0.21 and 0.11 ns.
 
