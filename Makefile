@@ -8,7 +8,7 @@ KLAYOUT ?= klayout
 
 temp_at = $(if $(TEMP), --at temp=$(TEMP))
 
-.PHONY: all sim cal layout test unit signoff clean
+.PHONY: all sim cal layout test unit signoff crossings clean
 
 all: sar
 
@@ -33,13 +33,17 @@ layout:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: sar layout
+signoff: sar layout folded
 	status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
 test: unit signoff
+
+# the operating ranges' crossings, outside CI
+crossings: sar
+	$(SIGNOFF) run signoff/crossings/lewmark_quad.toml -j 4
 
 clean: sar-clean
 	rm -rf build

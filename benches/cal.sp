@@ -11,8 +11,8 @@ lewmark-quad calibration, ending at the release of the loop
 
 .control
 set num_threads=1
-save v(xdut.det_p) v(xdut.det_n) v(i_p) v(i_n) v(q_p) v(q_n) v(en) v(xdut.az) v(xdut.cal) v(xdut.half) v(xdut.rst) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+save v(xdut.det_p) v(xdut.det_n) v(i_p) v(i_n) v(q_p) v(q_n) v(en) v(xdut.az) v(xdut.cal) v(xdut.half) v(xdut.rst) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(clk) v(xdut.ota_out) v(xdut.xota.cref)
 run
-wrdata cal.dat v(xdut.det_p) v(xdut.det_n) v(i_p) v(i_n) v(q_p) v(q_n) v(en) v(xdut.az) v(xdut.cal) v(xdut.half) v(xdut.rst) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0)
+wrdata cal.dat v(xdut.det_p) v(xdut.det_n) v(i_p) v(i_n) v(q_p) v(q_n) v(en) v(xdut.az) v(xdut.cal) v(xdut.half) v(xdut.rst) v(xdut.trim5) v(xdut.trim4) v(xdut.trim3) v(xdut.trim2) v(xdut.trim1) v(xdut.trim0) v(clk) v(xdut.ota_out) v(xdut.xota.cref)
 .endc
 .end

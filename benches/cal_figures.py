@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Detector offset before and after trim, in dB of imbalance by the run's own sensitivity."""
+"""Detector offset before and after trim, in dB of imbalance by the run's own sensitivity.
+
+The trim nulls the detector's output together with the OTA's own offset. The OTA's share is read
+from the parked OTA's output slope over the search's integration windows nearest the null, where
+the slope is k (v_det + v_ota), and the total residual is the detector's plus that share."""
 
 import argparse
 import math
@@ -10,7 +14,7 @@ import numpy as np
 
 from iq_figures import MeasureError, TRIM_BITS, crossings, data_path, first_crossing, print_figures, quadrature, read_wrdata
 
-COLUMNS = ("det_p", "det_n", "i_p", "i_n", "q_p", "q_n", "en", "az", "cal", "half", "rst") + TRIM_BITS
+COLUMNS = ("det_p", "det_n", "i_p", "i_n", "q_p", "q_n", "en", "az", "cal", "half", "rst") + TRIM_BITS + ("clk", "out", "cref")
 NEPER_DB = math.log(10) / 20
 
 
@@ -44,6 +48,35 @@ def dac_step(points):
     return float(slope)
 
 
+def ramp_slope(time, signal, start, stop, edge=0.5e-9):
+    """Mean slope between the averages of the window's first and last edge seconds."""
+    head = window_mean(time, signal, start, start + edge)
+    tail = window_mean(time, signal, stop - edge, stop)
+    return (tail - head) / (stop - start - edge)
+
+
+def ota_offset(trials, step, nearest=3):
+    """Input-referred offset of the OTA from (detector, output slope) pairs of the trials.
+
+    The nearest trial on each side of the null is interpolated, or, where the search never
+    crossed it, a line is fitted through the nearest three. Trials far from the null are left
+    out, because there the pair leaves its linear range and the slew boost adds to the tail."""
+    rising = [trial for trial in trials if trial[1] > 0]
+    falling = [trial for trial in trials if trial[1] <= 0]
+    if rising and falling:
+        chosen = [min(rising, key=lambda trial: trial[1]), max(falling, key=lambda trial: trial[1])]
+    else:
+        chosen = sorted(trials, key=lambda trial: abs(trial[1]))[:nearest]
+    detectors = np.array([detector for detector, _ in chosen])
+    slopes = np.array([slope for _, slope in chosen])
+    if len(chosen) < 2 or np.ptp(detectors) < abs(step) / 2:
+        raise MeasureError("fewer than two integration windows near the null to read the OTA's offset")
+    gain, intercept = np.polyfit(detectors, slopes, 1)
+    if gain <= 0:
+        raise MeasureError(f"the parked OTA's output falls as its input rises ({gain:.3g} V/s per V)")
+    return float(intercept / gain)
+
+
 def sensitivity(detector_step, imbalance_db):
     """Slope at balance of a squarer pair whose inputs keep |I|^2 + |Q|^2 constant:
     the output follows tanh(x ln10 / 20), so a large step x is scaled back to dB at balance."""
@@ -69,6 +102,14 @@ def cal_figures(time, waves, frequency, vdd):
     if cal_end is None or release is None:
         raise MeasureError("calibration never handed over to the loop")
 
+    # the trim moves to the pre-check code on the same clock edge that clears cal, and some bits
+    # switch before cal does, so the residual is read up to that edge
+    clock_edges = crossings(time, waves["clk"], half, rising=True)
+    last_edge = clock_edges[clock_edges < cal_end]
+    if not len(last_edge) or last_edge[-1] <= half_flip:
+        raise MeasureError("no clock edge between the half-step flip and the fall of cal")
+    read_end = last_edge[-1] - 0.2e-9
+
     # trial codes on the cal node, each read at the end of its auto-zero cycle
     az_falls = [fall for fall in crossings(time, waves["az"], half, rising=False) if enable < fall < half_flip]
     if not az_falls:
@@ -81,9 +122,27 @@ def cal_figures(time, waves, frequency, vdd):
         raise MeasureError(f"the first trial code is {points[0][0]}, not the mid code 32")
     step = dac_step(points)
 
+    # the parked ota integrates each trial from az falling to the comparator's edge
+    trials = []
+    levels = []
+    for fall in az_falls:
+        later = clock_edges[clock_edges > fall]
+        if not len(later):
+            raise MeasureError(f"no clock edge ends the integration from {fall:.4g} s")
+        start, stop = fall + 0.3e-9, later[0] - 0.1e-9
+        trials.append((window_mean(time, detector, start, stop), ramp_slope(time, waves["out"], start, stop)))
+        levels.append(float(np.interp(fall, time, waves["cref"])))
+    ota = ota_offset(trials, step)
+
+    # calibration level at the start of the pre-check's integration
+    precheck = [fall for fall in crossings(time, waves["az"], half, rising=False) if half_flip < fall < release]
+    if not precheck:
+        raise MeasureError("az never fell in the pre-check")
+    precheck_level = float(np.interp(precheck[0], time, waves["cref"]))
+
     offset_before = points[0][1]
-    final_code = steady_code(time, code, cal_end - settle, cal_end - 0.2e-9)
-    residual = window_mean(time, detector, cal_end - settle, cal_end - 0.2e-9)
+    final_code = steady_code(time, code, read_end - settle, read_end)
+    residual = window_mean(time, detector, read_end - settle, read_end)
 
     # open loop at vtune = 0, shifted code, read just before release
     periods = max(4, int(6e-9 * frequency))
@@ -98,6 +157,11 @@ def cal_figures(time, waves, frequency, vdd):
     return {
         "offset_before_db": offset_before / slope,
         "residual_db": residual / slope,
+        "total_residual_db": (residual + ota) / slope,
+        "ota_offset_db": ota / slope,
+        "cal_level_v": levels[-1],
+        "cal_level_spread_mv": 1e3 * (max(levels) - min(levels)),
+        "cal_level_precheck_mv": 1e3 * (precheck_level - levels[-1]),
         "trim_code": final_code,
         "s_mv_per_db": 1e3 * slope,
         "dac_step_mv": 1e3 * step,

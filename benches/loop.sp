@@ -23,6 +23,15 @@ xbias ibias nb_cml nb_det nb_dac nb_ota vdd 0 lmq_bias
 * the comparator loads the ota's nodes; its clock stays low
 xcmp ota_out ota_mirror clk_cmp az nb_ota cmp cmp_n vdd 0 lmq_cmp
 xbclk clk_cmp low vdd 0 sg13g2_buf_1
+
+* a parked copy of the ota and its comparator, fed the detector's outputs through ideal buffers
+* with its output held at vtune, so its current gives the ota's gm and mirror pole at the lock point
+edetp copy_p 0 det_p 0 1
+edetn copy_n 0 det_n 0 1
+eheld held 0 vtune 0 1
+vcopy held copy_out 0
+xotacopy copy_p copy_n copy_out copy_mirror copy_vtune high high low nb_ota vdd 0 lmq_ota
+xcmpcopy copy_out copy_mirror clk_cmp low nb_ota copy_cmp copy_cmp_n vdd 0 lmq_cmp
 .include $ROOT/benches/mixer_load.inc
 
 * control lines from sources behind 50 ohm through kit buffers, trim at mid code
@@ -60,8 +69,8 @@ vinject inject vtune 0
 
 .control
 set num_threads=1
-save v(vtune) i(vinject) v(park) v(rst)
+save v(vtune) i(vinject) v(park) v(rst) v(det_p) v(det_n) i(vcopy) v(i_p) v(i_n) v(q_p) v(q_n)
 run
-wrdata loop.dat v(vtune) i(vinject) v(park) v(rst)
+wrdata loop.dat v(vtune) i(vinject) v(park) v(rst) v(det_p) v(det_n) i(vcopy) v(i_p) v(i_n) v(q_p) v(q_n)
 .endc
 .end

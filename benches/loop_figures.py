@@ -3,7 +3,13 @@
 
 With the loop closed the injected current i sees Z_closed = 1 / (Y (1 + T)), with the OTA
 parked it sees Z_open = 1 / Y, so T = Z_open / Z_closed - 1 at each tone. The phase margin
-is read where |T| crosses 1."""
+is read where |T| crosses 1.
+
+The same margin is computed from the blocks, read at the tones of the closed-loop window:
+T = -slope(s) S(s) G(s) / (s C), with the tuning slope in dB/V and its pole (the filter's gate
+network) from the envelopes of I and Q, the
+detector's sensitivity S(s) in V/dB with two poles, the OTA's transconductance G(s) with its mirror
+pole from a parked copy fed the detector's outputs, and C from the open-loop impedance."""
 
 import argparse
 import math
@@ -14,7 +20,7 @@ import numpy as np
 
 from iq_figures import MeasureError, data_path, first_crossing, last_crossing, print_figures, read_wrdata
 
-COLUMNS = ("vtune", "inject", "park", "rst")
+COLUMNS = ("vtune", "inject", "park", "rst", "det_p", "det_n", "copy", "i_p", "i_n", "q_p", "q_n")
 
 
 def uniform(time, signal, start, stop, points=4000):
@@ -60,6 +66,116 @@ def impedances(time, waves, start, stop, bins=None):
     return voltage / injected, bins, slope * (stop - start)
 
 
+def phasors(time, signal, start, stop, frequencies):
+    grid, samples = uniform(time, signal, start, stop)
+    values, _ = tone_fit(grid, samples, frequencies)
+    return values
+
+
+def imbalance_envelope(time, waves, frequency, start, stop, points_per_period=32):
+    """Imbalance in dB, |Q| over |I| at the LO, averaged over one LO period at every point."""
+    periods = int(math.floor((stop - start) * frequency))
+    grid = start + np.arange(periods * points_per_period) / (frequency * points_per_period)
+    rotation = np.exp(-2j * math.pi * frequency * grid)
+    kernel = np.ones(points_per_period) / points_per_period
+    in_phase = np.convolve(np.interp(grid, time, waves["i_p"] - waves["i_n"]) * rotation, kernel, "valid")
+    quadrature = np.convolve(np.interp(grid, time, waves["q_p"] - waves["q_n"]) * rotation, kernel, "valid")
+    if np.min(np.abs(in_phase)) <= 0:
+        raise MeasureError("no LO on the I outputs")
+    centres = grid[: len(in_phase)] + (points_per_period - 1) / (2 * frequency * points_per_period)
+    return centres, 20 * np.log10(np.abs(quadrature) / np.abs(in_phase))
+
+
+def weighted_fit(matrix, values, weights):
+    """Real least squares of matrix x = values, each tone's real and imaginary rows weighted alike."""
+    both = np.concatenate([weights, weights])
+    solution, *_ = np.linalg.lstsq(matrix * both[:, None], values * both, rcond=None)
+    return solution
+
+
+def fit_tuning(frequencies, slope, weights):
+    """slope(f) = k / (1 + j f b), least squares on 1/slope; returns k and b."""
+    scale = frequencies / 1e6
+    inverse = 1 / slope
+    matrix = np.vstack([np.column_stack([np.ones_like(scale), np.zeros_like(scale)]),
+                        np.column_stack([np.zeros_like(scale), scale])])
+    a, b = weighted_fit(matrix, np.concatenate([inverse.real, inverse.imag]), weights * abs(slope))
+    return 1 / a, b / a
+
+
+def fit_detector(frequencies, sensitivity, weights):
+    """S(f) = S0 / (1 + j f b - f^2 c), least squares on 1/S; returns S0, b and c."""
+    scale = frequencies / 1e6
+    inverse = 1 / sensitivity
+    matrix = np.vstack([np.column_stack([np.ones_like(scale), np.zeros_like(scale), -scale**2]),
+                        np.column_stack([np.zeros_like(scale), scale, np.zeros_like(scale)])])
+    a, b, c = weighted_fit(matrix, np.concatenate([inverse.real, inverse.imag]), weights * abs(sensitivity))
+    return 1 / a, b / a, c / a
+
+
+def fit_ota(frequencies, transconductance, weights):
+    """G(f) = (g0 + j f g1) / (1 + j f v), least squares on G (1 + j f v) = g0 + j f g1."""
+    scale = frequencies / 1e6
+    matrix = np.vstack([np.column_stack([np.ones_like(scale), np.zeros_like(scale), scale * transconductance.imag]),
+                        np.column_stack([np.zeros_like(scale), scale, -scale * transconductance.real])])
+    return weighted_fit(matrix, np.concatenate([transconductance.real, transconductance.imag]), weights)
+
+
+def pole_mhz(b, c):
+    """Lower pole of 1 + j f b - f^2 c in MHz, or the natural frequency where the poles are complex."""
+    discriminant = b * b - 4 * c
+    if discriminant < 0:
+        return 1 / math.sqrt(c)
+    if b <= 0:
+        return float("nan")
+    return 2 / (b + math.sqrt(discriminant))
+
+
+def computed_loop(time, waves, frequency, start, stop, frequencies, opened):
+    """Loop gain from the blocks' own responses over the closed-loop window, and its parameters.
+
+    The open-loop window is not used for the blocks, because the parked OTA's output runs to a
+    rail there and its input pair then loads the detector differently (10 % less S at tt, 4 GHz)."""
+    vtune = phasors(time, waves["vtune"], start, stop, frequencies)
+    detector = phasors(time, waves["det_p"] - waves["det_n"], start, stop, frequencies)
+    current = phasors(time, -waves["copy"], start, stop, frequencies)
+    centres, imbalance = imbalance_envelope(time, waves, frequency, start, stop)
+    imbalance_tones = phasors(centres, imbalance, centres[0], centres[-1], frequencies)
+
+    # each block is weighted by the size of its input at the tone, because the loop leaves
+    # the low tones small on vtune and so on the detector
+    slope, lag = fit_tuning(frequencies, imbalance_tones / vtune, np.abs(vtune) / np.abs(vtune).max())
+    if slope >= 0:
+        raise MeasureError(f"the imbalance rises with vtune ({slope:.3g} dB/V): the loop's sign is wrong")
+    s0, b, c = fit_detector(frequencies, detector / imbalance_tones, np.abs(imbalance_tones) / np.abs(imbalance_tones).max())
+    g0, g1, v = fit_ota(frequencies, current / detector, np.abs(detector) / np.abs(detector).max())
+    if s0 <= 0 or g0 <= 0:
+        raise MeasureError(f"the detector ({s0 * 1e3:.3g} mV/dB) or the OTA's copy ({g0 * 1e6:.3g} uS) has the wrong sign")
+    capacitance = float(np.mean((1 / opened).imag / (2 * math.pi * frequencies)))
+
+    def gain(points):
+        scale = points / 1e6
+        sensitivity = s0 / (1 + 1j * scale * b - scale**2 * c)
+        transconductance = (g0 + 1j * scale * g1) / (1 + 1j * scale * v)
+        tuning = slope / (1 + 1j * scale * lag)
+        return -tuning * sensitivity * transconductance / (2j * math.pi * points * capacitance)
+
+    grid = np.logspace(math.log10(frequencies[0] / 10), math.log10(frequencies[-1] * 3), 4000)
+    unity, angle = crossover(grid, gain(grid))
+    parameters = {
+        "pm_computed_deg": 180.0 + math.degrees(angle),
+        "unity_computed_mhz": unity / 1e6,
+        "s_mv_per_db": 1e3 * s0,
+        "tuning_db_per_v": slope,
+        "tuning_pole_mhz": 1 / lag if lag > 0 else float("nan"),
+        "gm_us": 1e6 * g0,
+        "cap_pf": 1e12 * capacitance,
+        "det_pole_mhz": pole_mhz(b, c),
+        "mirror_pole_mhz": 1 / v if v > 0 else float("nan"),
+    }
+    return parameters
+
+
 def crossover(frequencies, loop_gain):
     """Frequency where |T| first falls through 1 (log-log interpolation) and T's phase there."""
     magnitude = np.abs(loop_gain)
@@ -75,7 +191,7 @@ def crossover(frequencies, loop_gain):
                        f"(from {magnitude[0]:.3g} to {magnitude[-1]:.3g})")
 
 
-def loop_figures(time, waves, vdd, window=100e-9, gap=2e-9, lock_band=10e-3, max_drift=1e-3):
+def loop_figures(time, waves, vdd, frequency, window=100e-9, gap=2e-9, lock_band=10e-3, max_drift=1e-3):
     half = vdd / 2
     release = first_crossing(time, waves["rst"], half, rising=False)
     if release is None:
@@ -102,7 +218,12 @@ def loop_figures(time, waves, vdd, window=100e-9, gap=2e-9, lock_band=10e-3, max
         raise MeasureError(f"vtune drifts by {drift * 1e3:.3g} mV across the closed-loop window: the loop is not settled")
     frequencies = bins / window
     loop_gain = opened / closed - 1.0
-    unity, angle = crossover(frequencies, loop_gain)
+    computed = computed_loop(time, waves, frequency, closed_start, closed_stop, frequencies, opened)
+    try:
+        unity, angle = crossover(frequencies, loop_gain)
+    except MeasureError as error:
+        raise MeasureError(f"{error}; computed from the blocks: {computed['pm_computed_deg']:.3g} deg "
+                           f"at {computed['unity_computed_mhz']:.3g} MHz") from None
 
     # lock is where vtune first comes within the band of its closed-loop level
     inside = (time >= closed_start) & (time <= closed_stop)
@@ -116,14 +237,17 @@ def loop_figures(time, waves, vdd, window=100e-9, gap=2e-9, lock_band=10e-3, max
         raise MeasureError(f"the window starts {(closed_start - lock) * 1e9:.3g} ns after lock, "
                            f"less than five loop time constants ({5e9 * time_constant:.3g} ns)")
 
+    margin = 180.0 + math.degrees(angle)
     return {
-        "phase_margin_deg": 180.0 + math.degrees(angle),
+        "phase_margin_deg": margin,
         "unity_gain_mhz": unity / 1e6,
         "low_tone_phase_deg": math.degrees(float(np.angle(loop_gain[0]))),
         "low_tone_gain": float(abs(loop_gain[0])),
         "lock_ns": 1e9 * (lock - release),
         "drift_mv": 1e3 * drift,
         "vtune_v": level,
+        **computed,
+        "pm_error_deg": margin - computed["pm_computed_deg"],
     }
 
 
@@ -131,14 +255,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("data", nargs="?", default="loop.dat")
     parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--fin", type=float, default=os.environ.get("SIGNOFF_FIN"))
     parser.add_argument("--window", type=float, default=100e-9)
     arguments = parser.parse_args(argv)
 
     def compute():
-        if not arguments.vdd:
-            raise MeasureError("the supply must be given (--vdd or SIGNOFF_VDD)")
+        if not arguments.vdd or not arguments.fin:
+            raise MeasureError("the supply and the LO frequency must be given (--vdd, --fin or SIGNOFF_VDD, SIGNOFF_FIN)")
         time, waves = read_wrdata(data_path(arguments.data), COLUMNS)
-        return loop_figures(time, waves, arguments.vdd, window=arguments.window)
+        return loop_figures(time, waves, arguments.vdd, arguments.fin, window=arguments.window)
 
     return print_figures("loop_figures", compute)
 

@@ -105,8 +105,10 @@ it is given.
      - residual_db reads the detector alone, not the sum of the detector's and the OTA's
        offsets that the trim nulls, and the deck ended before the half-step flip.
      - The logic keeps cal for one cycle after the flip, and the cal bench reads the detector
-       there. Reading the OTA's current with az closed is not built.
-     - Cal bench ``residual_db``. The OTA's share is still open and listed.
+       there. The bench also reads the parked OTA's output slope in each trial's integration,
+       interpolates the OTA's own offset at the null and adds it to the detector's residual.
+     - Cal bench ``residual_db`` and ``total_residual_db`` (row ``total_residual``) at every
+       corner with 10 mismatch samples. The OTA's share reads −0.40 to +0.37 dB.
 
 Review of the first cut
 -----------------------
@@ -140,8 +142,8 @@ the row is run and printed and stands in the pending list with its best figure.
        span ten sigma plus twice the mean.
      - ``det_gain`` over 30 samples (row ``det_offset_sigma``: 1.10 dB), ``dac_step``
        (``dac_span``: met), cal with 10 samples a corner (``detector_offset``: 15 of 40 within
-       0.1 dB, a step of 0.15 to 0.72 dB). All 30 lock samples now release. Open, chopping is the
-       next step.
+       0.1 dB, a step of 0.15 to 0.72 dB). All 30 lock samples now release. Open: a chop of the
+       upper quads was built and rejected (see P3).
    * - F3
      - serious
      - Detector sensitivity falls 5.5 times across the band, 7.7 mV/dB at ss_hot, 6 GHz.
@@ -182,8 +184,10 @@ the row is run and printed and stands in the pending list with its best figure.
        lock or in which vtune drifts by more than 1 mV.
      - Loop bench at every corner and LO (``loop_phase_margin``: 33.6 to 68.5 degrees in 8 of 12
        runs, no value in 4, open; ``loop_unity_gain``); unit tests with three-pole loops of known
-       margin, a step in the baseline and a window too soon after lock. The check against a
-       margin computed from S, the tuning slope and gm/Cint is not built.
+       margin, a step in the baseline and a window too soon after lock. In the same run the
+       script computes the margin from the tuning slope, S with its poles, the gm and mirror
+       pole of a parked copy of the OTA held at vtune, and the capacitance on vtune (row
+       ``loop_crosscheck``, within 3 degrees, −1.7 to −0.9 degrees in the five runs tried).
    * - F8
      - serious
      - Settling 528 to 555 ns: release 213 ns after en, and the lock check's release kicks
@@ -255,8 +259,12 @@ Review of the revised plan
      - serious
      - Four times the upper-quad area leaves the offset sigma near 1.06 dB.
      - Sigma measured over 30 samples before the DAC was sized: 1.23 dB on the detector bench
-       then, 1.10 dB in the whole run, so chopping is needed.
-     - ``det_offset_sigma``, open; chopping is not built.
+       then, 0.851 dB in the whole run with wider input switches. A chop of the upper quads cut
+       it to 0.279 dB but was not kept: each chop edge lets the squarers' 2f term beat down
+       near DC wherever the LO lies near a multiple of the chop rate (a 132 mV pp tone at tt,
+       2 GHz; 0.227 dB of lock imbalance at 3.87 GHz), which cal cannot see. The failure log
+       holds the figures.
+     - ``det_offset_sigma``, open at 0.851 dB after four recorded attempts.
    * - P4
      - moderate
      - The double-tail latch alone does not cure ss_cold: the input pair's overdrive fails too.

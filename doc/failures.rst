@@ -339,3 +339,81 @@ uses fast poles so its code checks are exact; the model's trim sweep allows one 
 
 Icarus 13 returns 1 from ``$isunknown()`` of a concatenation whatever its bits, so the reset
 test reads ``(^{...}) === 1'bx`` instead.
+
+Chopping the upper quads
+------------------------
+
+The untrimmed offset's sigma reads 0.851 dB at tt, 4 GHz, 360 mVpp (``det_gain``, 30 samples,
+19.8 mV at the outputs), and the upper quads' threshold mismatch gives most of it. A chop of the
+upper quads was built and run, and it was not kept. A ring of sg13g2_dlygate4sd3_1 and
+sg13g2_inv_1, halved by an sg13g2_dfrbp_1 for an even duty cycle, drove chop and chopb through
+sg13g2_inv_8 at 0.64 GHz at tt (0.42 to 0.96 GHz over the corners). Eight PMOS (8u/0.13u) crossed
+over the upper coupling capacitors ahead of the caps, and four NMOS (8u/0.13u) crossed over the
+upper-quad drains ahead of the cascodes, so the product kept its sign while the upper offset
+alternated. The chop cut the sigma to 0.279 dB (4.2 mV) over 27 samples. The other three stopped
+at the operating point, because a ring has no stable one.
+
+Every chop edge leaves the product near zero for a few tens of ps while the upper drive and the
+drains swap, so the squarers' output is multiplied by a pulse train at twice the chop rate. In
+lock Q² − I² has no DC but a 2f term as large as the whole I² term, and whenever the LO lies near
+a multiple of the chop frequency, which a 2 to 6 GHz band always holds, that term beats down
+near DC. With a balanced 600 mVpp input at tt, 2 GHz the output carried a 137 MHz tone
+(2·f_LO − 6·f_chop) of 132 mV pp, against 2.2 mV with the chop stopped. Ideal switches of 230 and
+10 ohm that switch at once still gave 70 and 46 mV pp, so the coupling network and the drain
+nodes set the dead time, not the switches. The error scales with the dead time times the chop
+rate, and 0.05 dB at 0.64 GHz would need a dead time under about 4 ps. In cal both squarers see
+one signal and their 2f terms cancel, so the trim cannot remove this error.
+
+=====================================  ================  ===============
+figure at tt                           unchopped         chopped
+=====================================  ================  ===============
+lock at 3.87 GHz, imbalance (dB)       0.037             0.227
+lock at 3.87 GHz, window drift (dB)    0.0005            −0.242
+lock at 3.87 GHz, settling (ns)        420               none
+``det_ripple`` (mV)                    2.7               139
+S at 2, 4 and 6 GHz, 360 mVpp (mV/dB)  44.8, 27.2, 14.1  37.0, 16.1, 9.1
+=====================================  ================  ===============
+
+The LO of 3.87 GHz lies near six times the chop rate. At 4 GHz the chopped lock read 0.066 dB
+against 0.041. With the chop stopped in one phase, S at 4 GHz read 19.9 mV/dB, so the switches'
+loading costs about a quarter of S and the edges another fifth. At ss_cold, 2 GHz, 360 mVpp
+``det_gain`` with the chop gave −0.85 mV/dB, where the beat fell inside the 5 ns window.
+
+A first version crossed over the lower pairs' drain currents instead of the upper drive and left
+the RF path alone, but the switches' capacitance on the upper quads' source nodes cut S at 4 GHz
+to 14.8 mV/dB with the chop stopped, and wider switches cut it further.
+
+Over four samples at tt the cal bench read a smaller untrimmed offset with the chop
+(−0.09 to +0.37 dB against −1.20 to +0.30), but a larger residual after the half-step flip
+(−0.39 to 0.00 dB against −0.05 to +0.13), with S at 19 to 25 mV/dB against 31 to 42.
+
+The detector stays unchopped, and its offset is left to the trim.
+
+Calibration level under the parked OTA's current
+------------------------------------------------
+
+The calibration level was the diode-connected tuning-NMOS replica itself, on 5 uA with a 0.6 pF
+cap_cmim. While az was closed the parked OTA's output current (up to about 8 uA in the search
+and 18 uA with the slew boost in the pre-check) flowed into it through the switch, and with about
+73 kohm and a time constant near 44 ns the node carried each trial into the next. In ``cal``
+without mismatch the level at the last trial was 0.680, 0.721, 0.695 and 0.663 V at tt, ss_cold,
+ss_hot and ff_cold against 0.858, 0.890, 0.839 and 0.868 V designed, with 191, 169, 139 and
+236 mV of movement over the search. The replica's drain is now a node of its own, held on 5 uA
+by a loop through a one-Vgs NMOS shift and a PMOS follower that takes the OTA's current, with a
+30 uA pull-up, so cref keeps the replica's level at low impedance. Over the search the level now
+moves by 2.8, 2.9, 4.5 and 6.2 mV at the four corners (1.1 to 5.5 mV over 40 mismatch samples),
+and by 5 to 9 mV more in the pre-check. Because the replica's drain now sits at about its gate
+voltage less the shift, the level is 5, 19, 15 and 3 mV above the old one, which costs 0.5 to
+1 dB of ``ota_gain`` at the slow corners (36.2 dB at ss_hot) and raises ``ota_residual`` to 0.027
+to 0.038 dB. The lock bench at tt, 4 GHz is unchanged (done at 443 ns, −0.244 degrees,
+0.041 dB), and power rises by 45 uW.
+
+Residual window of the cal bench
+--------------------------------
+
+In the whole run 5 of 40 ``cal`` samples printed no residual, because the trim code changed in
+the read window. The window ended 0.2 ns before cal fell, but the SAR moves the trim to the
+pre-check code on the same clock edge that clears cal. trim5 switches about 0.18 ns after that
+edge and cal about 0.39 ns after it, so every sample whose final code was 32 or 33 could read
+the pre-check code (ss_cold sample 2 had 33). The logic does what the sequence asks. The bench
+now saves the clock and reads up to 0.2 ns before that edge, and all 40 samples print.

@@ -15,7 +15,7 @@ LAYERS = {
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25)}
+TEXTS = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
 VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
 
@@ -63,6 +63,8 @@ class Sheet:
         self.pcells = {}
         self.row = "upper"
         self.links = []
+        self.direct = set()
+        self.pins = []
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -109,9 +111,31 @@ class Sheet:
             self.vias(VIAS[level], x, y)
 
     def tap(self, net, x, y, layer):
-        self.stack(layer, "Metal3", x, y)
         point = self.frame * pya.DPoint(x, y)
+        if net in self.direct:
+            # nets wired by hand on the upper metals stop on Metal4 and stay out of the channels
+            self.stack(layer, "Metal4", x, y)
+            self.pins.append((net, point.x, point.y))
+            return
+        self.stack(layer, "Metal3", x, y)
         self.taps.append((net, point.x, point.y, self.row))
+
+    def pin(self, net, nearest=None):
+        """The pins of a direct net in the cell's frame, or the one nearest a point."""
+        found = [(x, y) for name, x, y in self.pins if name == net]
+        if not found:
+            raise RuntimeError(f"{self.cell.name}: direct net {net} has no pin")
+        if nearest is None:
+            return found
+        return min(found, key=lambda p: abs(p[0] - nearest[0]) + abs(p[1] - nearest[1]))
+
+    def wire(self, name, points, width=0.4):
+        """A path of boxes through points given in the cell's frame."""
+        saved, self.frame = self.frame, pya.DTrans()
+        half = width / 2
+        for (x0, y0), (x1, y1) in zip(points, points[1:]):
+            self.box(name, min(x0, x1) - half, min(y0, y1) - half, max(x0, x1) + half, max(y0, y1) + half)
+        self.frame = saved
 
     # devices, drawn in the local frame with the channel below
 
@@ -195,15 +219,19 @@ class Sheet:
             self.tap(nets[1], b, high.bottom + 0.7, "Metal1")
         return max(high.right, b + 0.4, a + 0.4) + 0.8
 
-    def cmim(self, nets, w, l, x, y):
+    def cmim(self, nets, w, l, x, y, above=False):
         top_plate, bottom_plate = nets
         lift = 4.0
         device = self.pcell("cmim", {"w": w, "l": l}, x, y + lift)
         plate = self.shapes_of(device, "Metal5")[0].moved(x, y + lift)
         xb = plate.left + 1.0
         xt = max(plate.right - 2.2, xb + 1.6)
-        self.box("Metal5", xb - 0.4, plate.bottom - 1.6, xb + 0.4, plate.bottom)
-        self.tap(bottom_plate, xb, plate.bottom - 1.2, "Metal5")
+        if above:
+            self.box("Metal5", xb - 0.4, plate.top, xb + 0.4, plate.top + 1.6)
+            self.tap(bottom_plate, xb, plate.top + 1.2, "Metal5")
+        else:
+            self.box("Metal5", xb - 0.4, plate.bottom - 1.6, xb + 0.4, plate.bottom)
+            self.tap(bottom_plate, xb, plate.bottom - 1.2, "Metal5")
         # the pcell draws the top plate inside the mim on some sizes (9.75u, 28u), so the tab
         # is run up to the drawn plate and not to the mim edge
         cover = self.shapes_of(device, "TopMetal1")[0].moved(x, y + lift)

@@ -35,11 +35,17 @@ xncasd ncas ncas nsrc vss sg13_lv_nmos w=0.3u l=2.5u ng=1 as=0.10p ad=0.10p ps=1
 xrncas nsrc vss vss rppd w=0.5u l=31u                                                            $ 16k, lifts ncas to about 0.83 v so the pair keeps its vds at ff_cold
 
 * calibration level
-* a tuning-device replica at 5 ua with its source lifted like the filter's, so az holds out near
-* the middle of the lock range at every corner and the trim absorbs most of the finite-gain error
-xpref cref pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
-xnref cref cref rsrc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* A tuning-device replica with its source lifted like the filter's, so az holds out near the
+* middle of the lock range at every corner and the trim absorbs most of the finite-gain error.
+* Its drain current is regulated onto 5 ua through a follower that takes the parked ota's
+* current, because the diode-connected replica moved by 0.2 v under that current in the search.
+xpref hold pcas vdd vdd sg13_lv_pmos w=2.5u l=2u ng=1 as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xnref hold cref rsrc vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xrref rsrc vss vss rppd w=0.5u l=131u                                                            $ 66k, about 0.34 v
+xshift vdd hold gate vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ one vgs down, so the replica keeps about its own vgs as vds
+xshsink gate nbias vss vss sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u        $ 5 ua
+xfollow vss gate cref cref sg13_lv_pmos w=20u l=0.13u ng=4 as=3.4p ad=3.4p ps=27u pd=27u         $ low impedance at once, the loop trims it within the az half
+xlift cref pcas vdd vdd sg13_lv_pmos w=15u l=2u ng=6 as=2.55p ad=2.55p ps=20.0u pd=20.0u          $ 30 ua, twice what the ota can sink
 xcref cref vss cap_cmim w=20u l=20u
 
 * integrating capacitor

@@ -90,7 +90,10 @@ at balance) takes vtune from 0 V to the 6 GHz lock point in 21.9 to 51.5 ns, aga
 (``ota_slew`` in the whole run), where the bare pair on its 10 uA tail could not. A calibration level, a replica of
 the tuning NMOS whose source is lifted by an rppd, holds the OTA's output during az near the middle
 of the lock range, which brings the finite-gain residual to 0.023 to 0.037 dB at 30 mV/dB
-(``ota_residual`` in the whole run).
+(``ota_residual`` in the whole run). The replica's drain is held at its 5 uA by a level shift
+and a PMOS follower that takes the parked OTA's current, because the diode-connected replica
+alone moved by up to 0.49 V under that current during the search and the pre-check; the level
+now moves by at most 9.3 mV (``cal_level_spread`` and ``cal_level_precheck``).
 
 The filter's gate-bridge correction is a shunt NMOS on ip and on in whose gates follow vtune, a
 device the specification's filter does not name. Its channel capacitance tracks the bridge that
@@ -153,10 +156,13 @@ buffered outputs at 4 GHz where I and Q balance (``core_split``). In the whole r
 that row reads −0.69 degrees at
 tt and −1.54 at ff_cold on the extracted core against ±0.5 (schematic −0.17 to +0.14), because
 the tuning NMOS's drain-source coupling bridges the series resistor in the I branch but loads the
-output in the Q branch. ``make drc`` and ``make lvs`` run those checks, and ``make pex`` extracts
-the core and reruns lock on it at one corner (signoff/extracted). The extracted core holds every
-finger as a device (2,755 against about 150), and a lock run on it did not finish within signoff's
-30 minute time-out, so the rows of signoff/lewmark_quad.toml are still judged on the schematic.
+output in the Q branch. ``make drc`` and ``make lvs`` run those checks. Magic writes every gate
+finger as its own device (2,755 against about 150 in the schematic), and a lock run on that
+netlist outlasted signoff's 30 minute time-out, so ``make folded`` writes the fingers that share
+gate, bulk, length, finger width and diffusion nets back as one device (layout/fold.py, 180
+devices). signoff/lewmark_quad.toml simulates that netlist as lmq_core's extraction in every
+deck that holds the core, and keeps the schematics of its parts for their block benches.
+``make pex`` extracts the core and reruns lock on it at one corner.
 
 ## Model
 
