@@ -417,3 +417,27 @@ pre-check code on the same clock edge that clears cal. trim5 switches about 0.18
 edge and cal about 0.39 ns after it, so every sample whose final code was 32 or 33 could read
 the pre-check code (ss_cold sample 2 had 33). The logic does what the sequence asks. The bench
 now saves the clock and reads up to 0.2 ns before that edge, and all 40 samples print.
+
+Extraction with one device a finger
+-----------------------------------
+
+Magic writes each gate finger of the drawn core as its own transistor, 2,755 devices against
+about 150 in the schematic, nearly all from the buffers' 2 um tail fingers. A lock run at tt,
+4 GHz on that netlist did not finish within signoff's 30 minute time-out. Longer fingers are no
+cure, because the tails copy a bias diode of 2 um fingers at 0.364 V, where the current per width
+depends on the finger width: with 70 um fingers the first stage drew 2.67 mA a side instead of
+1.43, and the buffer swing at tt, 6 GHz fell from 430 to 290 mVpp. layout/fold.py writes the
+fingers that share gate, bulk, length, finger width and diffusion nets back as one device (180
+devices), and the lock run then takes about 6 minutes.
+
+Wiring on the buffer outputs
+----------------------------
+
+On the first drawing each buffer output carried about 124 fF of wiring, 30.6 fF of it between
+i_p and i_n, which with the 310 ohm loads put a pole near 2 to 3 GHz. The folded core at tt,
+4 GHz read −9.69 degrees and 8.60 dB with vtune still climbing at 560 ns. The outputs now drop
+on Metal5 over the tails to input switches placed under them, and the filter outputs run on
+Metal5 from the axis, which leaves 27 to 31 fF on each buffer output. The lock at tt, 4 GHz then
+read −1.66 degrees and −0.065 dB after the first reroute and −2.03 degrees and 0.83 dB after the
+second, still settling in the window, and at ss_hot, 6 GHz the pre-check failed and calibration
+restarted. The cause of the slower loop on the drawn core is not yet found.

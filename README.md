@@ -103,11 +103,30 @@ balance within −0.25 to +0.15 degrees at every corner (``ppf`` in the whole ru
 
 ## Results
 
-Every figure below comes from the schematic, simulated in ngspice with the IHP SG13G2 models, in
-one whole `.ci/run` in a fresh clone of commit df698c0 with an empty HOME. The lock bench
-calibrates and locks the whole macro from enable, with the SAR's logic co-simulated through
-d_cosim, and takes every figure from the window of at least 100 ns after done has risen. The
-datasheet (doc/datasheet.md) gives every row at every corner.
+The lock, cal, loop and no-LO benches simulate the drawn core, extracted by Magic for capacitance
+with its fingers folded back into devices, inside the schematics of the OTA, DAC, comparator,
+bias and the co-simulated SAR. The figures below come from one whole `.ci/run` in a fresh clone
+of commit b0a6b38 with an empty HOME, in ngspice with the IHP SG13G2 models. Every lock figure is
+taken from the window of at least 100 ns after done has risen, and a run in which done never
+rises prints done alone.
+
+| figure (lock bench) | tt 2 | tt 4 | tt 6 | ss_cold 2 | ss_cold 4 | ss_cold 6 | ss_hot 2 | ss_hot 4 | ss_hot 6 | ff_cold 2 | ff_cold 4 | ff_cold 6 | limit |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| done after en (ns) | 443 | 443 | none | 443 | none | none | 443 | none | none | 443 | 443 | 443 | 450 |
+| phase error (deg) | −1.60 | −2.03 |  | −1.74 |  |  | −1.35 |  |  | −1.72 | −2.15 | −3.62 | ±2.5 |
+| imbalance (dB) | +0.15 | +0.83 |  | +0.15 |  |  | +0.22 |  |  | +0.19 | +0.38 | +2.05 | ±0.5 |
+| swing (mVpp differential) | 474 | 354 |  | 582 |  |  | 462 |  |  | 481 | 370 | 253 | 300 |
+| enable to within 0.1 dB (ns) | 430 | 461 |  | 426 |  |  | 438 |  |  | 426 | 429 | none | 500 at 4 GHz |
+
+On the drawn core the loop is slower than on the schematic. At ss_cold and ss_hot (4 and 6 GHz)
+and at tt, 6 GHz done never rises, because the pre-check fails and calibration restarts (at
+ss_hot, 6 GHz, in a separate run of the same netlist, I sat 14.6 dB below Q); the cause is not found. At tt, 4 GHz and ff_cold,
+6 GHz the loop is still settling in the window. The buffer outputs carry 27 to 31 fF of wiring
+after the reroute, against about 124 fF in the first drawing, where the tt, 4 GHz run read
+−9.69 degrees and 8.60 dB. The open items, each with its best figure and reason, are in
+signoff/pending.
+
+The same benches on the schematic, in the whole run of commit df698c0, gave:
 
 | figure (lock bench) | tt 2 | tt 4 | tt 6 | ss_cold 2 | ss_cold 4 | ss_cold 6 | ss_hot 2 | ss_hot 4 | ss_hot 6 | ff_cold 2 | ff_cold 4 | ff_cold 6 | limit |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -118,45 +137,44 @@ datasheet (doc/datasheet.md) gives every row at every corner.
 | enable to within 0.1 dB (ns) | | 420 | | | 421 | | | 229 | | | 434 | | 500 at 4 GHz |
 | Vtune at release (mV) | −1.15 | −1.15 | −1.18 | −0.94 | −0.96 | −0.95 | −0.92 | −0.92 | −0.93 | −1.47 | −1.44 | −1.43 | |
 
-Done rises at 443 ns in all 12 runs. The phase error is met everywhere, within the 1 degree of
-the stretch row. At ss_hot, 6 GHz the lock check passes before the loop has settled, because its
-four trim steps are about 3 dB of imbalance where the detector gives 8 mV/dB, so the imbalance
-there reads 0.91 dB and the swing 276 mVpp. Power is 13.6 mW at tt, 6 GHz, and image rejection
-49.9 dB at tt, 4 GHz. Over 30 fixed-seed mismatch samples at tt, 4 GHz the phase error's mean less
-and plus 3 sigma are −2.40 and +1.74 degrees (specification 3.5), and the imbalance lies within
-−0.47 to +0.50 dB. The loop bench gives 27.6 to 71.4 degrees of margin, below 45 at ff_cold (2 and
-4 GHz), ss_cold and tt at 2 GHz, and no value at ss_cold and ss_hot, 6 GHz, where the loop is too
-slow for its tones. The model's locked Vtune lies within 2.8 mV of the transistors' at every
-corner at 4 and 6 GHz. The detector still misses most of its block rows (sensitivity 8.0 to
-82.1 mV/dB, untrimmed offset sigma 0.85 dB), and 5 of 40 cal samples print no residual offset.
-The open items, each with its best figure and reason, are in signoff/pending.
+Done rose at 443 ns in all 12 schematic runs, and the phase error lay within the 1 degree of
+the stretch row. Over 30 fixed-seed mismatch samples at tt, 4 GHz the phase error's mean less
+and plus 3 sigma were −2.40 and +1.74 degrees (specification 3.5). The model's locked Vtune lies
+within 2.8 mV of the transistors' at every corner at 4 and 6 GHz (``model_vtune``, run of
+df698c0, on the schematic blocks).
+
+The cal bench reads the detector's residual (``residual_db``) and the residual that the loop
+sees, the detector's plus the OTA's own offset from the parked OTA's integration slope
+(``total_residual_db``). The loop bench prints a margin computed in the same run from the tuning
+slope, S and its poles, a parked copy of the OTA held at vtune and the capacitance on vtune
+beside the measured one (``loop_crosscheck``).
 
 The runs at the crossings of the operating ranges are in the document "Crossings of the operating
 ranges", and the integration settings with their comparison against a finer run in
 "Integration settings", both under doc/.
 
-The whole `.ci/run` of commit df698c0 took 44.2 minutes of wall time on this 8-core machine
-(315 CPU minutes); it ended SIGNOFF OPEN for signoff/core.toml and SIGNOFF FAIL for
-signoff/lewmark_quad.toml, because the filter and buffer benches still instantiated the removed
-wire-load cell and the pending list had not been written from the run. Both were mended in the
-following commit, whose ppf and cml_gain benches were rerun at the four corners; the whole run was
-not repeated. The lock run at tt, 4 GHz took about 6 minutes on one ngspice thread.
+The whole `.ci/run` of commit 83b7d21 (on the schematic) ended SIGNOFF OPEN for both
+configurations in 65 minutes of wall time on this 8-core machine while three other simulation
+jobs shared it; the run of df698c0 took 44.2 minutes alone (315 CPU minutes). A lock run at tt,
+4 GHz takes about 4 minutes on the schematic and about 6 on the folded extraction, on one ngspice
+thread.
 
 ## Layout
 
 ``make layout`` draws lmq_core with one KLayout script (layout/lmq_core.py, with the helper class
-in layout/sheet.py), placing the kit's PCells one at a time. The core covers 225,307 um² (``core_area`` in the whole run of commit df698c0)
-(669.5 um by 336.5 um). The filter's four branches are drawn as a cross-quad about the I/Q axis,
+in layout/sheet.py), placing the kit's PCells one at a time. The core covers 221,558 um² (``core_area`` in the whole run of commit b0a6b38)
+(669.5 um by 330.9 um). The filter's four branches are drawn as a cross-quad about the I/Q axis,
 each tuning NMOS facing its mirror image. The two buffers are mirrored on the axis, with the
 filter above them and the detector below, joined through a 14 um channel on the axis. Each
 squarer's upper quad is in common centroid with dummies, and every MIM has its bottom plate on
 the input or common-mode side. signoff/core.toml (kind analog) checks it: DRC clean, LVS matched
 and extracted for capacitance, with one row on the core alone, the open-loop split of the
-buffered outputs at 4 GHz where I and Q balance (``core_split``). In the whole run of commit df698c0
-that row reads −0.69 degrees at
-tt and −1.54 at ff_cold on the extracted core against ±0.5 (schematic −0.17 to +0.14), because
-the tuning NMOS's drain-source coupling bridges the series resistor in the I branch but loads the
-output in the Q branch. ``make drc`` and ``make lvs`` run those checks. Magic writes every gate
+buffered outputs at 4 GHz where I and Q balance (``core_split``). In the whole run of commit b0a6b38
+that row reads −1.01 degrees at tt and −1.61 at ff_cold on Magic's extraction against ±0.5
+(schematic −0.17 to +0.14), because the tuning NMOS's drain-source coupling bridges the series
+resistor in the I branch but loads the output in the Q branch, and the filter's I/Q capacitor
+difference is not yet re-trimmed on the extraction. The buffer outputs and the filter outputs
+run on Metal4 and Metal5, and the detector's input switches sit under the buffer outputs. ``make drc`` and ``make lvs`` run those checks. Magic writes every gate
 finger as its own device (2,755 against about 150 in the schematic), and a lock run on that
 netlist outlasted signoff's 30 minute time-out, so ``make folded`` writes the fingers that share
 gate, bulk, length, finger width and diffusion nets back as one device (layout/fold.py, 180

@@ -52,11 +52,14 @@ ngspice (``sar_smoke``) and of the lock bench at every corner.
 
 ## Specification rows
 
-All figures below are from the schematic (the drawn core is checked by DRC, LVS and its own row,
-but its extracted netlist was too slow for the lock runs), from one whole `.ci/run` in a fresh clone
-of commit df698c0 with an empty HOME, except the filter and buffer block rows, which come from
+All figures below are from the schematic, from one whole `.ci/run` in a fresh clone of commit
+df698c0 with an empty HOME, except the filter and buffer block rows, which come from
 `signoff sim` runs of ppf and cml_gain at the four corners after their decks were mended (they had
-still instantiated the removed wire-load cell in that run).
+still instantiated the removed wire-load cell in that run). On the drawn core, extracted and
+folded (whole run of commit b0a6b38), done never rises at ss_cold and ss_hot (4 and 6 GHz) and at
+tt, 6 GHz, and the imbalance reads 0.83 dB at tt, 4 GHz; the README gives those figures, and
+signoff/pending every row that the drawn core misses. The macro is not yet usable at those
+corners.
 
 | row | limit | tt 2 / 4 / 6 GHz | ss_cold | ss_hot | ff_cold | met |
 |---|---|---|---|---|---|---|
@@ -99,7 +102,7 @@ loop at 383 ns, and done rises at 443 ns.
 
 ![Lock transient at tt, 4 GHz](lock_tt_4g.png)
 
-The drawn core, lmq_core, covers 225,307 um² (669.5 um by 336.5 um). Its two buffers are mirrored
+The drawn core, lmq_core, covers 221,558 um² (669.5 um by 330.9 um, run of commit b0a6b38). Its two buffers are mirrored
 on the I/Q axis, with the filter above and the detector below. It passes signoff's DRC, LVS and
 extraction in signoff/core.toml (plot by layout/plot.py).
 
