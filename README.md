@@ -153,7 +153,11 @@ The runs at the crossings of the operating ranges are in the document "Crossings
 ranges", and the integration settings with their comparison against a finer run in
 "Integration settings", both under doc/.
 
-The whole `.ci/run` of commit 83b7d21 (on the schematic) ended SIGNOFF OPEN for both
+The whole `.ci/run` of commit b0a6b38 took 75 minutes of wall time on this 8-core machine, over
+the 60 minute limit, while one other simulation job shared it for its first 20 minutes. It ended
+SIGNOFF OPEN for signoff/core.toml and SIGNOFF FAIL for signoff/lewmark_quad.toml, because the
+pending list had not yet been written for the drawn core's misses; the next commit writes it
+from that run's report, and the whole run was not repeated after it. The whole `.ci/run` of commit 83b7d21 (on the schematic) ended SIGNOFF OPEN for both
 configurations in 65 minutes of wall time on this 8-core machine while three other simulation
 jobs shared it; the run of df698c0 took 44.2 minutes alone (315 CPU minutes). A lock run at tt,
 4 GHz takes about 4 minutes on the schematic and about 6 on the folded extraction, on one ngspice
