@@ -111,7 +111,8 @@ def cal_figures(time, waves, frequency, vdd):
     read_end = last_edge[-1] - 0.2e-9
 
     # trial codes on the cal node, each read at the end of its auto-zero cycle
-    az_falls = [fall for fall in crossings(time, waves["az"], half, rising=False) if enable < fall < half_flip]
+    every_az_fall = crossings(time, waves["az"], half, rising=False)
+    az_falls = [fall for fall in every_az_fall if enable < fall < half_flip]
     if not az_falls:
         raise MeasureError("az never fell during the search")
     points = []
@@ -135,7 +136,7 @@ def cal_figures(time, waves, frequency, vdd):
     ota = ota_offset(trials, step)
 
     # calibration level at the start of the pre-check's integration
-    precheck = [fall for fall in crossings(time, waves["az"], half, rising=False) if half_flip < fall < release]
+    precheck = [fall for fall in every_az_fall if half_flip < fall < release]
     if not precheck:
         raise MeasureError("az never fell in the pre-check")
     precheck_level = float(np.interp(precheck[0], time, waves["cref"]))
