@@ -281,3 +281,21 @@ Review of the revised plan
      - Lock count a parameter set from the measured settling; the deck ends 100 ns after the
        latest done.
      - Whole ``.ci/run`` timed at 36.5 minutes on 8 cores.
+
+Review of the datasheet
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 10 30 30 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - U1
+     - serious
+     - en 100 ns after power-up at tt, 4 GHz: done at 715 ns, imbalance still drifting.
+     - Integration notes: en low 3 us after vdd and ibias.
+     - Start-up runs at the four corners.

@@ -441,3 +441,17 @@ Metal5 from the axis, which leaves 27 to 31 fF on each buffer output. The lock a
 read −1.66 degrees and −0.065 dB after the first reroute and −2.03 degrees and 0.83 dB after the
 second, still settling in the window, and at ss_hot, 6 GHz the pre-check failed and calibration
 restarted. The cause of the slower loop on the drawn core is not yet found.
+
+Enable soon after power-up
+--------------------------
+
+Every bench starts from an operating point at the full supply, so none showed how long the macro
+needs after power-up. In a start-up run of the whole macro on the folded extraction (vdd and ibias
+ramped from zero in 10 ns, LO and clk running), the detector's output common mode rose to 1.07 to
+1.31 V and then fell with a time constant of roughly 0.6 us, coming within 10 mV of its level at
+3 us only 1.7 to 2.4 us after power-up. With en raised 100 ns after the ramp at tt, 4 GHz, the
+searches ended outside codes 4 to 59 and restarted until the detector had settled enough, the
+loop was released 405 ns and done rose 715 ns after en, and the imbalance then drifted from
+−0.02 dB to −0.63 dB over the next 1.1 us. With en at 3 us, the sequence took the lock bench's
+cycle counts at all four corners. The integration notes now ask for en to stay low for 3 us
+after vdd and ibias reach their levels. The cause of the slow common mode was not looked into.

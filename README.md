@@ -36,7 +36,7 @@ passes.
 | i_p, i_n, q_p, q_n | out | CML near VDD − 0.2 V | quadrature LO to the mixer switches |
 | en | in | CMOS | high starts calibration and lock, low resets |
 | clk | in | CMOS, 100 MHz | clock of the SAR and the comparator |
-| done | out | CMOS | high once trimmed and locked |
+| done | out | CMOS | high once the lock check has passed |
 | ibias | in | 20 uA into the pin | reference current |
 
 Every bench loads each output with the mixer switches it drives, two sg13_lv_nmos gates of
@@ -62,8 +62,9 @@ is 1 leave the logic inverted and cross into the analog through sg13g2_inv_1 cel
 | recover | 3 | loop closed again, done raised at the end |
 
 The loop is released 133 ns after en rises and done rises 443 ns after it (bench ``sar_smoke``
-and the lock bench). The three recovery cycles let the loop take back the kick that unparking
-gives vtune before done is raised. The comparator's clock passes a kit clock gate
+and the lock bench). These times hold only when en has stayed low for the wait after power-up
+that the datasheet gives under Integration notes. The three recovery cycles let the loop take
+back the kick that unparking gives vtune before done is raised. The comparator's clock passes a kit clock gate
 (sg13g2_lgcp_1) enabled by park, so it stops while the loop runs and its kickback never reaches
 vtune. A failed pre-check, a final code outside 4 to 59, or RESTART_CYCLES (200)
 cycles without done restart the calibration. With no LO at enable done stays low and vtune stays
@@ -106,7 +107,8 @@ balance within −0.25 to +0.15 degrees at every corner (``ppf`` in the whole ru
 The lock, cal, loop and no-LO benches simulate the drawn core, extracted by Magic for capacitance
 with its fingers folded back into devices, inside the schematics of the OTA, DAC, comparator,
 bias and the co-simulated SAR. The figures below come from one whole `.ci/run` in a fresh clone
-of commit b0a6b38 with an empty HOME, in ngspice with the IHP SG13G2 models. Every lock figure is
+of commit b0a6b38 with an empty HOME, in ngspice with the IHP SG13G2 models, and the whole run of
+commit 964c99f gave the same lock figures. Every lock figure is
 taken from the window of at least 100 ns after done has risen, and a run in which done never
 rises prints done alone.
 
@@ -154,12 +156,13 @@ ranges", and the integration settings with their comparison against a finer run 
 "Integration settings", both under doc/.
 
 The whole `.ci/run` of commit b0a6b38 took 75 minutes of wall time on this 8-core machine, over
-the 60 minute limit, while one other simulation job shared it for its first 20 minutes. It ended
+the 45 minutes allowed on 8 cores, while one other simulation job shared it for its first 20 minutes. It ended
 SIGNOFF OPEN for signoff/core.toml and SIGNOFF FAIL for signoff/lewmark_quad.toml, because the
-pending list had not yet been written for the drawn core's misses; the next commit writes it
-from that run's report, and the whole run was not repeated after it. The whole `.ci/run` of commit 83b7d21 (on the schematic) ended SIGNOFF OPEN for both
-configurations in 65 minutes of wall time on this 8-core machine while three other simulation
-jobs shared it; the run of df698c0 took 44.2 minutes alone (315 CPU minutes). A lock run at tt,
+pending list had not yet been written for the drawn core's misses. The whole `.ci/run` of commit
+964c99f, with that list, ended SIGNOFF OPEN for both configurations; it took 155 minutes of wall
+time because five start-up runs of one ngspice thread each shared the machine with it. The whole
+`.ci/run` of commit 83b7d21 (on the schematic) ended SIGNOFF OPEN for both configurations in
+65 minutes of wall time on this 8-core machine while three other simulation jobs shared it; the run of df698c0 took 44.2 minutes alone (315 CPU minutes). A lock run at tt,
 4 GHz takes about 4 minutes on the schematic and about 6 on the folded extraction, on one ngspice
 thread.
 
