@@ -6,7 +6,9 @@ lewmark-quad calibration, ending at the release of the loop
 .param lo_cm=0.3 lo_peak=0.1
 .param tstep={0.05/fin}
 
-.options method=trap reltol=1e-3
+* KLU factors the extracted core's matrix about seven times faster than the default solver, with
+* the same printed figures (doc, Integration settings)
+.options method=trap reltol=1e-3 klu
 .tran {tstep} 150n 0 {tstep}
 
 .control

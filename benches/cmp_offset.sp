@@ -38,6 +38,10 @@ xint int_p int_n int_out int_mir vt_int high high az nb_ota vdd 0 lmq_ota
 xld_int vt_int 0 cap_cmim w=11.5u l=11.5u
 xcmp_int int_out int_mir clk az nb_ota int_dec int_decb vdd 0 lmq_cmp
 
+* trials step at most 25 ps; the truncation-error control shortens the steps through each
+* regeneration (against 10 ps fixed steps: the same offset in three runs of four and one step of
+* the search off in the fourth, delays within 2.4 ps, in a third of the time; doc, Integration
+* settings)
 .options method=trap reltol=1e-3
 .control
 set num_threads=1
@@ -53,7 +57,7 @@ repeat 2
   alterparam qsign=$sign_text
   alterparam level=$step_text
   reset
-  tran 10p 20.5n
+  tran 10p 20.5n 0 25p
   meas tran int_a find v(xcmp_int.gatep) at=19.95n
   meas tran int_b find v(xcmp_int.gaten) at=19.95n
   meas tran pair_a find v(xslow.gatep) at=19.95n
@@ -82,7 +86,7 @@ repeat 10
   alterparam level=$level_text
   alterparam prior=$prior_text
   reset
-  tran 10p 25n
+  tran 10p 25n 0 25p
   meas tran slow_v find v(slowp) at=24.5n
   meas tran vdd_now find v(vdd) at=24.5n
   meas tran pair_a find v(xslow.gatep) at=20n
@@ -116,7 +120,7 @@ set up_level_text = "$&up_level"
 alterparam prior=$up_prior_text
 alterparam level=$up_level_text
 reset
-tran 10p 25n
+tran 10p 25n 0 25p
 let t_out = 0
 meas tran t_clk when v(clk)=v(vdd)/2 rise=3
 meas tran t_out when v(slowp)=v(vdd)/2 rise=1 td=15n
@@ -128,7 +132,7 @@ set rise_ok_text = "$&rise_ok"
 alterparam prior=$up_level_text
 alterparam level=$up_prior_text
 reset
-tran 10p 25n
+tran 10p 25n 0 25p
 let t_out = 0
 meas tran t_clk when v(clk)=v(vdd)/2 rise=3
 meas tran t_out when v(slown)=v(vdd)/2 rise=1 td=15n

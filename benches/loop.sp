@@ -64,7 +64,9 @@ iinj50 0 inject sin(0 1.25u 50meg 0 0 270)
 iinj70 0 inject sin(0 1.75u 70meg 0 0 210)
 vinject inject vtune 0
 
-.options method=trap reltol=1e-3
+* KLU factors the extracted core's matrix about seven times faster than the default solver, with
+* the same printed figures (doc, Integration settings)
+.options method=trap reltol=1e-3 klu
 .tran {tstep} {tpark+104n} 0 {tstep}
 
 .control

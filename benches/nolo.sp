@@ -5,7 +5,9 @@ lewmark-quad enable with no lo
 * the lo driver is off: both sources at 0 v behind their 50 ohm
 .param lo_cm=0 lo_peak=0
 
-.options method=trap reltol=1e-3
+* KLU factors the extracted core's matrix about seven times faster than the default solver, with
+* the same printed figures (doc, Integration settings)
+.options method=trap reltol=1e-3 klu
 .tran 20p 340n 0 20p
 
 .control
