@@ -220,8 +220,10 @@ the row is run and printed and stands in the pending list with its best figure.
    * - F12
      - moderate
      - The whole sign-off run took 75 minutes on 8 cores.
-     - Trapezoidal integration at reltol=1e-3, shorter loop, cal and lock decks.
-     - Whole ``.ci/run`` timed at 36.5 minutes on 8 cores, recorded in the README.
+     - Trapezoidal integration at reltol=1e-3, shorter loop, cal and lock decks; KLU in the macro
+       decks, 25 ps largest step in ``cmp_offset``.
+     - Whole ``.ci/run`` of c0c88ee: 102 minutes on 8 cores, still over 45; recorded in the
+       README.
    * - F13
      - moderate
      - The detector's common-mode loop has no stability figure; det_cal has no row.

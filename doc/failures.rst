@@ -455,3 +455,15 @@ loop was released 405 ns and done rose 715 ns after en, and the imbalance then d
 −0.02 dB to −0.63 dB over the next 1.1 us. With en at 3 us, the sequence took the lock bench's
 cycle counts at all four corners. The integration notes now ask for en to stay low for 3 us
 after vdd and ibias reach their levels. The cause of the slow common mode was not looked into.
+
+CI past its time limit
+----------------------
+
+The folded extraction put 1,107 capacitors into every macro deck, and with the default sparse
+solver the matrix factoring took about a third of each lock run; the comparator offset deck
+stepped at a fixed 10 ps through fourteen transients a run. The whole run of commit 60054d5
+took 8,220 s alone on the 8-core machine, and CI stopped it at 7,200 s. The lock, cal, loop and
+no-LO decks now factor with KLU, with the same figures, and the comparator offset deck steps at
+most 25 ps. The whole run of commit c0c88ee then took 6,124 s, still over the 45 minutes
+allowed on 8 cores. A largest step of a tenth of the LO period in the lock deck halved its time
+but moved the imbalance at tt, 4 GHz by 0.29 dB and was not kept.

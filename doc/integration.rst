@@ -130,3 +130,9 @@ sample 4, so 25 ps was kept. A largest step of a tenth of the LO period in the l
 and moved the tt, 4 GHz figures by 0.24 degree and 0.29 dB (−2.2744 deg, 1.12148 dB, and no
 settling time), so the lock, cal, loop and no-LO decks keep a twentieth of the LO period;
 ``xtrtol=7`` alone at that step moved the imbalance by 0.00004 dB and saved no time.
+
+In the whole ``.ci/run`` of commit c0c88ee, which carries both changes, every figure that signoff
+wrote to its table of values equals the one of the whole run of 60054d5 except the ten that come
+from ``cmp_offset``: ``cmp_delay`` at ss_cold 644.79 to 645.19 ps, the 3 sigma bands of
+``cmp_offset_referred`` by at most 0.0005 dB (ss_hot 0.08400 to 0.08357 dB), and
+``cmp_quarter_step_mismatch`` at tt from 0.4 to 0.5.

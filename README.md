@@ -155,16 +155,19 @@ The runs at the crossings of the operating ranges are in the document "Crossings
 ranges", and the integration settings with their comparison against a finer run in
 "Integration settings", both under doc/.
 
-The whole `.ci/run` of commit b0a6b38 took 75 minutes of wall time on this 8-core machine, over
-the 45 minutes allowed on 8 cores, while one other simulation job shared it for its first 20 minutes. It ended
-SIGNOFF OPEN for signoff/core.toml and SIGNOFF FAIL for signoff/lewmark_quad.toml, because the
-pending list had not yet been written for the drawn core's misses. The whole `.ci/run` of commit
-964c99f, with that list, ended SIGNOFF OPEN for both configurations; it took 155 minutes of wall
-time because five start-up runs of one ngspice thread each shared the machine with it. The whole
-`.ci/run` of commit 83b7d21 (on the schematic) ended SIGNOFF OPEN for both configurations in
-65 minutes of wall time on this 8-core machine while three other simulation jobs shared it; the run of df698c0 took 44.2 minutes alone (315 CPU minutes). A lock run at tt,
-4 GHz takes about 4 minutes on the schematic and about 6 on the folded extraction, on one ngspice
-thread.
+The whole `.ci/run` of commit 60054d5 took 8,220 s of wall time alone on this 8-core machine,
+and CI stopped it at its limit of 7,200 s. The lock, cal, loop and no-LO decks then took KLU as
+their solver and the comparator offset deck a largest step of 25 ps, with the comparisons in
+"Integration settings". The whole `.ci/run` of commit c0c88ee, in a fresh clone with an empty HOME
+and nothing else running, ended SIGNOFF OPEN for both configurations with exit status 0 in
+6,124 s (102 minutes), 5,560 s of it in the spec check of
+signoff/lewmark_quad.toml. Its ngspice runs summed to 694 minutes by the times of their
+run folders' files, eight at a time, 372 of them in the 42 lock runs. That is still
+over the 45 minutes allowed on 8 cores and the 100 minutes allowed on 2: the lock deck's length is
+set by done at 443 ns and the 100 ns window after it, and a longer step moved its figures. A lock
+run at tt, 4 GHz on the folded extraction took 528 s in that run, on one ngspice thread
+with eight runs on the eight cores, and 342 s alone on the idle machine; at that ratio the
+run's ngspice work is about 450 CPU minutes, about 225 minutes on 2 cores.
 
 ## Layout
 
@@ -219,13 +222,6 @@ SAR has a die of 28,686 um² and a core of 17,718 um² with 459 cells (a ``make 
 of commit 1d18dae). In the whole run of commit
 df698c0 it had no violation, 0.60 ns of setup slack and 0.10 ns of hold slack; a separate
 ``make flow`` on the same RTL read 0.21 and 0.11 ns.
-
-The whole `.ci/run` took 36.5 minutes of wall time on this 8-core machine (2,191 s, the run of
-commit e65054f above), against 75 minutes for the first cut. In that run the lock run at ss_cold,
-6 GHz took 335 s from its deck to its waveforms (the times of its run folder's files), on one
-ngspice thread with eight runs on the eight cores, for 64,316 time points; the first cut's took
-about 580 s. A second whole `.ci/run` in a fresh clone of commit 76e6d49, with this pending
-list, ended SIGNOFF OPEN with exit status 0 in 1,956 s.
 
 ## Use
 
