@@ -282,7 +282,8 @@ Review of the revised plan
      - A lock count of twice the settling makes the lock deck about 810 ns.
      - Lock count a parameter set from the measured settling; the deck ends 100 ns after the
        latest done.
-     - Whole ``.ci/run`` timed at 36.5 minutes on 8 cores.
+     - The lock deck ends at 560 ns, 117 ns after done; whole ``.ci/run`` of c0c88ee 102 minutes
+       on 8 cores (F12).
 
 Review of the datasheet
 -----------------------
