@@ -128,7 +128,8 @@ A largest step of 50 ps in that deck ran in 52 s and moved the offset by one sea
 sample 4, so 25 ps was kept. A largest step of a tenth of the LO period in the lock deck, with
 ``xtrtol=7`` so that the co-simulated SAR does not hold trtol at 1, ran in 260 s against 447 s
 and moved the tt, 4 GHz figures by 0.24 degree and 0.29 dB (−2.2744 deg, 1.12148 dB, and no
-settling time), so the lock, cal, loop and no-LO decks keep a twentieth of the LO period;
+settling time), so the lock, cal and loop decks keep a twentieth of the LO period (the no-LO
+deck steps at most 20 ps);
 ``xtrtol=7`` alone at that step moved the imbalance by 0.00004 dB and saved no time.
 
 In the whole ``.ci/run`` of commit c0c88ee, which carries both changes, every figure that signoff
