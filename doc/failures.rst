@@ -278,9 +278,14 @@ Extracted core
 The kit's pmos cell draws duplicate Metal1 strips at its ends, which paired source and drain
 strips wrongly in the first LVS and shorted every PMOS; the strips are de-duplicated. The kit's
 ntap1 cell draws its own nBuLay, which met the layer that the DRC deck derives from NWell in
-slivers under 1 um (NBL.a); each PMOS now has its own n+ well tie along its width, which also
-keeps every device within the latch-up distance. The kit draws a 1.26 um top plate on a 2u MIM,
-under the 1.64 um TopMetal1 minimum, so small MIMs get a covering patch.
+slivers under 1 um (NBL.a); each PMOS now has its own n+ well tie along its width, which keeps
+every PMOS within the latch-up distance. In each buffer the input pairs, innermost, had their
+inner fingers up to 25 um from the nearest substrate tie, outside the drivers, past the 20 um of
+LU.b. The kit's deck judges each active region whole, and since the same region reaches within
+20 um of a tie at its outer end it did not flag them. A tie on the buffer's axis between the two
+pairs, 3 um from their inner fingers, now brings every part of them within 20 um of a tie. The kit
+draws a 1.26 um top plate on a 2u MIM, under the 1.64 um TopMetal1 minimum, so small MIMs get a
+covering patch.
 
 The extracted filter's split at 4 GHz reads -0.69 deg at tt and -1.54 deg at ff_cold against the
 schematic's -0.17 to +0.14 (``core_split``). The tuning NMOS's drain-source coupling of about

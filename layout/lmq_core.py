@@ -136,6 +136,11 @@ def draw_cml(layout):
     sheet.frame = mirrored(half_width)
     half(0.0, "inn", "gn", "ap", "s1n", "outn")
 
+    # a substrate tie on the axis between the two input pairs: the pairs' inner fingers lie up to
+    # 25 um from the ties outside the drivers, past the 20 um of LU.b, and are 3 um from this one
+    sheet.frame = pya.DTrans()
+    sheet.ptap("vss", -0.5, 0.0)
+
     # load and drain of each output joined on metal4 and run on to the drop
     PINS["lmq_cml"] = {net: sheet.pin(net) for net in ("inp", "inn")}
     for net in ("outp", "outn"):
