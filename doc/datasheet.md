@@ -56,8 +56,9 @@ stayed low for the wait after power-up given under Integration notes.
 The sign-off judges the lock, cal, loop and no-LO rows on the drawn core, extracted by Magic for
 capacitance and folded, with the other blocks as schematics. The figures below come from that
 netlist in one whole `.ci/run` in a fresh clone of commit 964c99f with an empty HOME, and the
-column "met" judges them. "none" marks a run in which done never rose, so the run printed no
-lock figure, or a loop run that gave no margin. The column "schematic" gives the verdict and the
+column "met" judges them. The whole `.ci/run` of commit 08b8359, whose layout adds a substrate
+tie on each buffer's axis, printed the same figures to the digits shown. "none" marks a run in
+which done never rose, so the run printed no lock figure, or a loop run that gave no margin. The column "schematic" gives the verdict and the
 worst figure of the same row on the schematic core, from the whole run of commit df698c0 (filter
 and buffer rows from `signoff sim` runs of ppf and cml_gain after their decks were mended). The
 macro is not yet usable on the drawn core: done never rises at ss_cold and ss_hot (4 and 6 GHz)
@@ -113,7 +114,10 @@ loop at 383 ns, and done rises at 443 ns.
 
 The drawn core, lmq_core, covers 221,558 um² (669.5 um by 330.9 um, run of commit b0a6b38). Its two buffers are mirrored
 on the I/Q axis, with the filter above and the detector below. It passes signoff's DRC, LVS and
-extraction in signoff/core.toml (plot by layout/plot.py).
+extraction in signoff/core.toml. Every part of its N+ Activ lies within LU.b's 20 um of a
+substrate tie, by a KLayout region subtraction on the GDS of commit 08b8359 that is not part of
+the sign-off; the kit's deck, which signoff runs, judges each active region whole (plot by
+layout/plot.py).
 
 ![Layout of lmq_core](lmq_core.png)
 
