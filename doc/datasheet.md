@@ -58,10 +58,10 @@ capacitance and folded, with the other blocks as schematics. The figures below c
 netlist in one whole `.ci/run` in a fresh clone of commit 964c99f with an empty HOME, and the
 column "met" judges them. The whole `.ci/run` of commit 08b8359, whose layout adds a substrate
 tie on each buffer's axis, printed the same figures to the digits shown. "none" marks a run in
-which done never rose, so the run printed no lock figure, or a loop run that gave no margin. The column "schematic" gives the verdict and the
-worst figure of the same row on the schematic core, from the whole run of commit df698c0 (filter
-and buffer rows from `signoff sim` runs of ppf and cml_gain after their decks were mended). The
-macro is not yet usable on the drawn core: done never rises at ss_cold and ss_hot (4 and 6 GHz)
+which done never rose, so the run printed no lock figure, or a loop run that gave no margin. The
+column "schematic" gives the verdict and the worst figure of the same row on the schematic core,
+from the whole run of commit df698c0 (filter and buffer rows from `signoff sim` runs of ppf and
+cml_gain after their decks were mended). The macro is not yet usable on the drawn core: done never rises at ss_cold and ss_hot (4 and 6 GHz)
 and at tt, 6 GHz.
 
 | row | limit | tt 2 / 4 / 6 GHz | ss_cold | ss_hot | ff_cold | met | schematic |
